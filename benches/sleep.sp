@@ -1,0 +1,49 @@
+* tileclock sleep current through EN falling
+.include ip/tileclock_ring.spice
+.include build/seq/tileclock_seq.spice
+
+* one supply source per block, so each share is seen
+vring vdd_ring 0 {vdd}
+vd2s vdd_d2s 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+vseq vdd_seq 0 {vdd}
+
+* static pins through 1 kOhm; band 0 leaves every holder on
+vvc vc_source 0 0.8
+rvc vc_source vc 10k
+rband0 band0 0 1k
+rband1 band1 0 1k
+ven en_source 0 pulse(0 {vdd} 5n 100p 100p 100n 1)
+ren en_source en 1k
+
+* the macro as in tileclock.spice, split over the four sources
+xring vc band0 band1 ring_en s3p s3n vdd_ring 0 tileclock_ring
+xd2s s3p s3n ring_en clk_int vdd_d2s 0 tileclock_d2s
+xseq clk_int en ring_en clk_gated ready vdd_seq 0 tileclock_seq
+xbuf clk_gated clk vdd_buf 0 tileclock_buf
+cs3p s3p 0 3f
+cs3n s3n 0 3f
+cclk_int clk_int 0 4f
+cclk_gated clk_gated 0 4f
+cring_en ring_en 0 6f
+cclk clk 0 0.5p
+cready ready 0 50f
+
+.tran 10p 400n 0 50p
+
+* idle current after the nodes have settled
+.meas tran ring_avg avg i(vring) from=300n to=400n
+.meas tran d2s_avg avg i(vd2s) from=300n to=400n
+.meas tran buf_avg avg i(vbuf) from=300n to=400n
+.meas tran seq_avg avg i(vseq) from=300n to=400n
+.meas tran idd_ring_ua param='-ring_avg*1e6'
+.meas tran idd_d2s_ua param='-d2s_avg*1e6'
+.meas tran idd_buf_ua param='-buf_avg*1e6'
+.meas tran idd_seq_ua param='-seq_avg*1e6'
+.meas tran idd_ua param='-(ring_avg+d2s_avg+buf_avg)*1e6'
+
+* the ring must have stopped with clk_int, ring_en and READY low
+.meas tran ring_en_v max v(ring_en) from=300n to=400n
+.meas tran clk_int_v max v(clk_int) from=300n to=400n
+.meas tran ready_v max v(ready) from=300n to=400n
+.end

@@ -1,0 +1,41 @@
+.subckt tileclock_ring VC BAND0 BAND1 RING_EN S3P S3N VDD VSS
+
+* stages
+xstage1 S3N S3P S2N S2P S1P S1N VC FOOT VDD VSS tileclock_cell
+xstage2 S1P S1N S3N S3P S2P S2N VC FOOT VDD VSS tileclock_cell
+xstage3 S2P S2N S1P S1N S3P S3N VC FOOT VDD VSS tileclock_cell
+
+* band banks
+xband1 S1P S1N BAND0 BAND1 VDD VSS tileclock_band
+xband2 S2P S2N BAND0 BAND1 VDD VSS tileclock_band
+xband3 S3P S3N BAND0 BAND1 VDD VSS tileclock_band
+
+* footer
+xfooter FOOT RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* start kick
+xkick RING_EN S1P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* d2s input copies
+xd2sn1p VSS S1P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2sp1p VDD S1P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2sn1n VSS S1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2sp1n VDD S1N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2sn2p VSS S2P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2sp2p VDD S2P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2sn2n VSS S2N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2sp2n VDD S2N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wiring
+cws1p S1P VSS 4f
+cws1n S1N VSS 4f
+cws2p S2P VSS 4f
+cws2n S2N VSS 4f
+cws3p S3P VSS 4f
+cws3n S3N VSS 4f
+cwfoot FOOT VSS 6f
+cwvc VC VSS 8f
+cwen RING_EN VSS 3f
+cwband0 BAND0 VSS 6f
+cwband1 BAND1 VSS 6f
+.ends

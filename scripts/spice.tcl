@@ -1,0 +1,80 @@
+package provide tileclock_spice 1.0
+
+namespace eval spice {
+    variable root [pwd]
+    variable count 0
+}
+
+proc spice::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "spice: environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc spice::vdd {} {
+    return [spice::env SIGNOFF_VDD]
+}
+
+# figures go to stdout as "name = value"; everything else to stderr
+proc spice::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+proc spice::note {text} {
+    puts stderr $text
+}
+
+# one deck, one ngspice process, one thread
+proc spice::run {name body} {
+    variable root
+    set dir [spice::env SIGNOFF_DIR]
+    set header [spice::env SIGNOFF_HEADER]
+    set netlist [spice::env SIGNOFF_NETLIST]
+
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    puts $init "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $init
+
+    set deck [file join $dir $name.sp]
+    set out [open $deck w]
+    puts $out "* tileclock $name"
+    puts $out ".include $header"
+    puts $out ".include $netlist"
+    puts $out $body
+    puts $out ".end"
+    close $out
+
+    set log [file join $dir $name.log]
+    set start [clock milliseconds]
+    set status [catch {exec sh -c "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1"} result]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set text ""
+    if {[file exists $log]} {
+        set chan [open $log]
+        set text [read $chan]
+        close $chan
+    }
+    if {$status} {
+        error "spice: ngspice failed on $name ($result), see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|could not find|unknown subckt} $line]} {
+            error "spice: $name: $line (see $log)"
+        }
+    }
+    spice::note [format "ngspice %s: %.1f s" $name $seconds]
+    return $text
+}
+
+# the path of a waveform file that a deck wrote with wrdata
+proc spice::data {file} {
+    return [file join [spice::env SIGNOFF_DIR] $file]
+}
+
+proc spice::include {path} {
+    variable root
+    return ".include [file join $root $path]"
+}

@@ -1,0 +1,149 @@
+package provide tileclock_trim 1.0
+
+namespace eval trim {
+    variable window {218.0 294.0}
+    variable measure_from 50e-9
+    variable stop 100e-9
+    variable enable_edge 1.05e-9
+}
+
+# ring and D2S with the bench's sources; RING_EN rises at 1 ns through a kit buffer
+proc trim::core {} {
+    set vdd [spice::vdd]
+    return [join [list \
+        [spice::include ip/tileclock_ring.spice] \
+        "Vsupply vsupply 0 $vdd" \
+        "Rsupply vsupply vdd 1" \
+        "Vvc vc_source 0 0.8" \
+        "Rvc vc_source vc 10k" \
+        "Vband0 band0_source 0 0" \
+        "Rband0 band0_source band0 1k" \
+        "Vband1 band1_source 0 0" \
+        "Rband1 band1_source band1 1k" \
+        "Venable enable 0 pulse(0 $vdd 1n 100p 100p 1 2)" \
+        "Xenable enable 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2" \
+        "Xring vc band0 band1 ring_en s3p s3n vdd 0 tileclock_ring" \
+        "Xd2s s3p s3n ring_en clk vdd 0 tileclock_d2s" \
+        "Xload clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2" \
+        "Cwire clk 0 5f"] \n]
+}
+
+# one wake from RING_EN for each {band vc}; returns a dict per point with f_mhz and settle_ns
+proc trim::sweep {name points} {
+    variable measure_from
+    variable stop
+    variable enable_edge
+    set vdd [spice::vdd]
+    set lines [list [trim::core] .control set\ wr_singlescale set\ wr_vecnames "save clk"]
+    set index 0
+    foreach point $points {
+        lassign $point band vc
+        lappend lines "alter vband0 = [expr {($band & 1) ? $vdd : 0}]"
+        lappend lines "alter vband1 = [expr {($band & 2) ? $vdd : 0}]"
+        lappend lines "alter vvc = $vc"
+        lappend lines "tran 10p $stop 0 10p"
+        lappend lines "wrdata ${name}_$index.txt v(clk)"
+        lappend lines "destroy all"
+        incr index
+    }
+    lappend lines .endc
+    spice::run $name [join $lines \n]
+
+    set result {}
+    set threshold [expr {$vdd / 2.0}]
+    for {set i 0} {$i < $index} {incr i} {
+        set wave [measure::read_wrdata [spice::data ${name}_$i.txt]]
+        set time [dict get $wave time]
+        set clk [dict get $wave v(clk)]
+        lassign [lindex $points $i] band vc
+        if {[catch {measure::frequency_mhz $time $clk $threshold $measure_from} f]} {
+            error "trim: no oscillation at band $band, VC $vc: $f"
+        }
+        set point [dict create f_mhz $f]
+        if {[catch {measure::settle_ns $time $clk $threshold $enable_edge} settle]} {
+            dict set point settle_error $settle
+        } else {
+            dict set point settle_ns $settle
+        }
+        lappend result $point
+    }
+    return $result
+}
+
+proc trim::frequencies {points} {
+    set result {}
+    foreach point $points {
+        lappend result [dict get $point f_mhz]
+    }
+    return $result
+}
+
+# four bands at both ends of VC; picks the band that covers the window with most margin
+proc trim::search {} {
+    variable window
+    set points {}
+    foreach band {0 1 2 3} {
+        lappend points [list $band 0.2] [list $band 1.4]
+    }
+    set freqs [trim::frequencies [trim::sweep trim $points]]
+    set table [dict create]
+    foreach band {0 1 2 3} {
+        set low [lindex $freqs [expr {2 * $band}]]
+        set high [lindex $freqs [expr {2 * $band + 1}]]
+        dict set table $band [list $low $high]
+        spice::note [format "band %d: %.2f MHz at VC 0.2 V, %.2f MHz at VC 1.4 V" $band $low $high]
+    }
+    foreach band {1 2 3} {
+        set previous [dict get $table [expr {$band - 1}]]
+        set this [dict get $table $band]
+        spice::note [format "step band %d to %d: %.2f MHz at VC 0.2 V, %.2f MHz at VC 1.4 V" \
+            [expr {$band - 1}] $band \
+            [expr {[lindex $previous 0] - [lindex $this 0]}] [expr {[lindex $previous 1] - [lindex $this 1]}]]
+    }
+    set choice [measure::choose_band $table {*}$window]
+    spice::note [format "chosen band %d: %.2f to %.2f MHz, coverage margin %.2f MHz" \
+        [dict get $choice band] [dict get $choice f_low_mhz] [dict get $choice f_high_mhz] \
+        [dict get $choice margin_mhz]]
+    dict set choice table $table
+    return $choice
+}
+
+# VC for each target frequency in the chosen band: a coarse curve, then one secant step
+proc trim::vc_for {choice targets} {
+    set band [dict get $choice band]
+    lassign [dict get $choice table $band] f_low_end f_high_end
+    set vcs {0.2 0.5 0.8 1.1 1.4}
+    set inner [trim::frequencies [trim::sweep curve [list [list $band 0.5] [list $band 0.8] [list $band 1.1]]]]
+    set freqs [list $f_low_end {*}$inner $f_high_end]
+    spice::note "band $band curve: VC $vcs -> MHz $freqs"
+
+    set guesses {}
+    foreach target $targets {
+        lappend guesses [measure::vc_for_frequency $vcs $freqs $target]
+    }
+    set points {}
+    foreach vc $guesses {
+        lappend points [list $band $vc]
+    }
+    set checks [trim::frequencies [trim::sweep refine $points]]
+
+    set result {}
+    foreach target $targets vc $guesses f $checks {
+        # secant on the local slope of the coarse curve
+        set slope [trim::slope $vcs $freqs $vc]
+        set better [expr {$vc + ($target - $f) / $slope}]
+        set better [expr {min(1.4, max(0.2, $better))}]
+        spice::note [format "target %.1f MHz: VC %.4f gave %.3f MHz, next VC %.4f" $target $vc $f $better]
+        lappend result $better
+    }
+    return $result
+}
+
+proc trim::slope {vcs freqs vc} {
+    for {set i 0} {$i < [llength $vcs] - 1} {incr i} {
+        if {$vc <= [lindex $vcs [expr {$i + 1}]] || $i == [llength $vcs] - 2} {
+            return [expr {([lindex $freqs [expr {$i + 1}]] - [lindex $freqs $i]) /
+                          ([lindex $vcs [expr {$i + 1}]] - [lindex $vcs $i])}]
+        }
+    }
+}
