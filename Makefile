@@ -1,7 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all seq test clean
+.PHONY: all seq macro test check clean
 
 all: seq
 
@@ -14,8 +16,21 @@ build/seq/tileclock_seq.v: rtl/tileclock_seq.sv scripts/yosys_seq.tcl
 build/seq/tileclock_seq.spice: build/seq/tileclock_seq.v scripts/netlist_spice.tcl
 	tclsh scripts/netlist_spice.tcl $< $(KIT_SPICE) $@ rtl/tileclock_seq.sv
 
+# the whole macro at typical
+macro: seq
+	signoff sim signoff/tileclock.toml macro --corner tt
+
 test:
 	tclsh tests/all.tcl
+
+# the tests, then signoff on every configuration, then the open items
+check: seq test
+	status=0; \
+	for config in $(CONFIGS); do \
+	    tclsh scripts/timed.tcl signoff run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build/seq

@@ -1,18 +1,18 @@
 .subckt tileclock_band OUTP OUTN BAND0 BAND1 VDD VSS
 
 * unit capacitors
-xcup OUTP BOTUP sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcun OUTN BOTUN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xsup BOTUP BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsun BOTUN BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcup OUTP BOTUP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcun OUTN BOTUN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xsup BOTUP BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsun BOTUN BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xhup BOTUP BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhun BOTUN BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * double capacitors
-xcdp OUTP BOTDP sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
-xcdn OUTN BOTDN sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
-xsdp BOTDP BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsdn BOTDN BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdp OUTP BOTDP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcdn OUTN BOTDN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xsdp BOTDP BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsdn BOTDN BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xhdp BOTDP BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhdn BOTDN BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -11,7 +11,7 @@ xband2 S2P S2N BAND0 BAND1 VDD VSS tileclock_band
 xband3 S3P S3N BAND0 BAND1 VDD VSS tileclock_band
 
 * footer
-xfooter FOOT RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfooter FOOT RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * start kick
 xkick RING_EN S1P sky130_fd_pr__cap_mim_m3_1 w=2 l=2

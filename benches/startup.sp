@@ -1,0 +1,74 @@
+tileclock ring start-up from a supply ramp with device noise alone
+
+.param vcset=0.8 bit0=1 bit1=0
+.param noise_step=10p noise_sigma=0
+.include ip/tileclock_ring.spice
+
+* cell at mid-swing on its own supply, for the noise current
+vtest vtest 0 {vdd}
+vcontrol vc_source 0 {vcset}
+rcontrol vc_source vc 10k
+vtestb0 testb0 0 {bit0*vdd}
+vtestb1 testb1 0 {bit1*vdd}
+xreplica repn repp repp repn repp repn vc repfoot vtest 0 tileclock_cell
+xrepfooter repfoot vtest 0 0 sky130_fd_pr__nfet_01v8 w=6.67 l=0.15 ad=1.934 as=1.934 pd=14.5 ps=14.5
+vinp inp 0 dc 1.0
+vinn inn 0 dc 1.0
+vauxp auxp 0 dc 1.0
+vauxn auxn 0 dc 1.0
+iinject outp outn dc 0 ac 1
+xcell inp inn auxp auxn outp outn vc foot vtest 0 tileclock_cell
+xnext outp outn auxp auxn nextp nextn vc foot vtest 0 tileclock_cell
+xafter inp inn outp outn afterp aftern vc foot vtest 0 tileclock_cell
+xband outp outn testb0 testb1 vtest 0 tileclock_band
+xfooter foot vtest 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ring on a ramped supply, released from the start
+vsupply vsupply 0 pwl(0 0 1n 0 21n {vdd})
+rsupply vsupply vdd 1
+vband0 band0_source 0 pwl(0 0 1n 0 21n {bit0*vdd})
+rband0 band0_source band0 1k
+vband1 band1_source 0 pwl(0 0 1n 0 21n {bit1*vdd})
+rband1 band1_source band1 1k
+xenable vdd 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2
+xring vc band0 band1 ring_en s3p s3n vdd 0 tileclock_ring
+xd2s s3p s3n ring_en clk vdd 0 tileclock_d2s
+xload clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
+
+* the noise of all three stages, lumped on stage 3 (variance times 3)
+inoise s3p s3n dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+
+.control
+op
+let vmid = (v(repp) + v(repn)) / 2
+alter vinp dc = $&vmid
+alter vinn dc = $&vmid
+alter vauxp dc = $&vmid
+alter vauxn dc = $&vmid
+
+* output-referred differential noise current of one cell, white part
+noise v(outp,outn) iinject dec 10 10meg 1g
+setplot previous
+let density = inoise_spectrum[10]
+let frequency_point = frequency[10]
+let sigma = sqrt(3) * density / sqrt(2 * 10e-12)
+let sigma_ua = 1e6 * sigma
+let density_pa = 1e12 * density
+echo "noise_density_pa = $&density_pa"
+echo "noise_sigma_ua = $&sigma_ua"
+alterparam noise_sigma = $&sigma
+reset
+
+save vdd s3p s3n
+tran 10p 150n 0 10p
+let vd = v(s3p) - v(s3n)
+let vdd_final = v(vdd)[length(v(vdd)) - 1]
+let vdd_level = 0.9 * vdd_final
+meas tran vdd_good when v(vdd)=vdd_level rise=1
+meas tran swing max vd from=130n to=150n
+let full = 0.9 * swing
+meas tran full_swing when vd=full rise=1
+let start_ns = 1e9 * (full_swing - vdd_good)
+echo "start_ns = $&start_ns"
+.endc
+.end
