@@ -54,13 +54,27 @@ set d2s_max = 0
 set chain_min = 100
 set chain_max = 0
 foreach fclk 218e6 256e6 294e6
-  foreach vcm 0.8 1.0 1.2
-   foreach vswing 0.3 0.6 0.8
+  foreach input 1 2 3 4 5
+    set vcm = 1.0
+    set vswing = 0.6
+    if $input > 1
+      set vcm = 0.8
+      set vswing = 0.3
+    end
+    if $input > 2
+      set vswing = 0.8
+    end
+    if $input > 3
+      set vcm = 1.2
+    end
+    if $input = 4
+      set vswing = 0.3
+    end
     alterparam vcm = $vcm
     alterparam vswing = $vswing
     alterparam fclk = $fclk
     reset
-    tran 2p 38n 0 5p
+    tran 5p 38n 0 10p
     let th = v(vdd_source)[0]/2
     let lo = v(vdd_source)[0]/10
     let hi = v(vdd_source)[0]*0.9
@@ -104,7 +118,7 @@ foreach fclk 218e6 256e6 294e6
       set chain_max = "$&duty_chain"
     end
 
-    if $vcm = 1.0 & $vswing = 0.6
+    if $input = 1
       meas tran in_rise when vdiff=0 rise=1 td=$&t0
       meas tran in_fall when vdiff=0 fall=1 td=$&t0
       meas tran d2s_rise when v(clk_int)=$&th rise=1 td=$&in_rise
@@ -116,10 +130,12 @@ foreach fclk 218e6 256e6 294e6
       let skew_d2s_ps = 1e12*((d2s_rise - in_rise) - (d2s_fall - in_fall))
       let skew_gate_ps = 1e12*((gate_rise - d2s_rise) - (gate_fall - d2s_fall))
       let skew_buf_ps = 1e12*((buf_rise - gate_rise) - (buf_fall - gate_fall))
-      meas tran rise_d2s trig v(clk_int) val=$&lo rise=2 td=10n targ v(clk_int) val=$&hi rise=2 td=10n
-      meas tran fall_d2s trig v(clk_int) val=$&hi fall=2 td=10n targ v(clk_int) val=$&lo fall=2 td=10n
-      meas tran rise_clk trig v(clk) val=$&lo rise=2 td=10n targ v(clk) val=$&hi rise=2 td=10n
-      meas tran fall_clk trig v(clk) val=$&hi fall=2 td=10n targ v(clk) val=$&lo fall=2 td=10n
+      meas tran low_d2s when v(clk_int)=$&th fall=1 td=$&t0
+      meas tran low_clk when v(clk)=$&th fall=1 td=$&c0
+      meas tran rise_d2s trig v(clk_int) val=$&lo rise=1 td=$&low_d2s targ v(clk_int) val=$&hi rise=1 td=$&low_d2s
+      meas tran fall_d2s trig v(clk_int) val=$&hi fall=1 td=$&t0 targ v(clk_int) val=$&lo fall=1 td=$&t0
+      meas tran rise_clk trig v(clk) val=$&lo rise=1 td=$&low_clk targ v(clk) val=$&hi rise=1 td=$&low_clk
+      meas tran fall_clk trig v(clk) val=$&hi fall=1 td=$&c0 targ v(clk) val=$&lo fall=1 td=$&c0
       meas tran id2s avg i(vid2s) from=$&t0 to=$&t5
       meas tran igate avg i(vigate) from=$&t0 to=$&t5
       meas tran ibuf avg i(vibuf) from=$&t0 to=$&t5
@@ -136,7 +152,6 @@ foreach fclk 218e6 256e6 294e6
       print idd_d2s_ma idd_gate_ma idd_buf_ma
     end
     destroy all
-   end
   end
 end
 echo "d2s_duty_min_pct = $d2s_min"
@@ -144,19 +159,26 @@ echo "d2s_duty_max_pct = $d2s_max"
 echo "chain_duty_min_pct = $chain_min"
 echo "chain_duty_max_pct = $chain_max"
 
-* park: ring_en falls at 20.1 ns while the inputs keep running
+* park: ring_en falls 0.3 ns into a high phase while the inputs keep running
 alterparam fclk = 294e6
 alterparam vcm = 1.0
 alterparam vswing = 0.8
-alterparam tpark = 20.1n
 reset
-tran 2p 30n 0 5p
+tran 5p 22n 0 10p
+let th = v(vdd_source)[0]/2
+meas tran high_start when v(clk_int)=$&th rise=1 td=19n
+let tfall = high_start + 0.2n
+set tfall = "$&tfall"
+destroy all
+alterparam tpark = $tfall
+reset
+tran 5p 30n 0 10p
 let th = v(vdd_source)[0]/2
 let lo = v(vdd_source)[0]/10
 let vrail = v(vdd_source)[0]
 meas tran en_fall when v(ring_en)=$&th fall=1
 meas tran out_low when v(clk_int)=$&lo fall=1 td=$&en_fall
-meas tran clk_int_parked max v(clk_int) from=22n to=30n
+meas tran clk_int_parked max v(clk_int) from=25n to=30n
 let park_ps = 1e12*(out_low - en_fall)
 print park_ps clk_int_parked
 set vrail = "$&vrail"

@@ -35,11 +35,11 @@ save v(s3p) v(s3n) i(vsource) v(vsrc)
 
 * the 1.62 v corners run slowly, so they get a longer window
 op
-set tstop = 70n
-set tstart = 45n
+set tstop = 90n
+set tstart = 50n
 if v(vsrc) < 1.7
-  set tstop = 160n
-  set tstart = 100n
+  set tstop = 220n
+  set tstart = 120n
 end
 destroy all
 

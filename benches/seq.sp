@@ -91,7 +91,7 @@ let whole = 0
 let runts = 0
 let narrowest_ns = 1e3
 let index = 1
-while index le pulses
+while index lt pulses + 0.5
   meas tran pulse_rise when v(clk_gated)=threshold rise=$&index
   meas tran pulse_fall when v(clk_gated)=threshold fall=1 from=$&pulse_rise
   meas tran pulse_peak max v(clk_gated) from=$&pulse_rise to=$&pulse_fall

@@ -39,17 +39,26 @@ module tileclock_seq (
     else
       ready <= gate_enable;
 
+  // The gate enable is cleared asynchronously by EN, so it is passed on only while
+  // clk is high, when the clock gate's own latch is closed. An EN fall in a low
+  // phase then never moves GATE close to a rising edge.
+  logic gate_high;
+  sky130_fd_sc_hd__dlxtp_1 gate_hold (
+    .D   (gate_enable),
+    .GATE(clk),
+    .Q   (gate_high)
+  );
+
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
     .CLK (clk),
-    .GATE(gate_enable),
+    .GATE(gate_high),
     .GCLK(clk_gated)
   );
 
-  // This latch copies the clock gate's own latch. It keeps ring_en high for as
-  // long as the gate holds a 1, so an EN fall just before a clk rise cannot stop
-  // the ring under a pulse that the gate has already committed to.
+  // copy of the clock gate's latch: ring_en stays high while the gate holds a 1,
+  // so the ring never stops under a pulse that the gate has committed to
   sky130_fd_sc_hd__dlxtn_1 gate_mirror (
-    .D     (gate_enable),
+    .D     (gate_high),
     .GATE_N(clk),
     .Q     (mirror_q)
   );

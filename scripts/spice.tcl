@@ -2,7 +2,7 @@ package provide tileclock_spice 1.0
 
 namespace eval spice {
     variable root [pwd]
-    variable count 0
+    variable kit_library sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 }
 
 proc spice::env {name} {
@@ -38,11 +38,15 @@ proc spice::run {name body} {
     puts $init "setcs sourcepath = ( \$sourcepath '$root' )"
     close $init
 
+    set kit [file join $dir kit_$name.spice]
+    spice::kit_cells $body $kit
+
     set deck [file join $dir $name.sp]
     set out [open $deck w]
     puts $out "* tileclock $name"
     puts $out ".include $header"
     puts $out ".include $netlist"
+    puts $out ".include $kit"
     puts $out $body
     puts $out ".end"
     close $out
@@ -77,4 +81,44 @@ proc spice::data {file} {
 proc spice::include {path} {
     variable root
     return ".include [file join $root $path]"
+}
+
+# the kit's standard cells that a deck and its included files instantiate, copied from the kit's netlist
+proc spice::kit_cells {body path} {
+    variable kit_library
+    set text $body
+    foreach {line file} [regexp -all -inline -line {^\.include\s+(\S+)} $body] {
+        set chan [open $file]
+        append text \n [read $chan]
+        close $chan
+    }
+    set wanted [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $text]]
+
+    set chan [open [file join [spice::env PDK_ROOT] $kit_library]]
+    set library [split [read $chan] \n]
+    close $chan
+    set copy 0
+    set found {}
+    set out [open $path w]
+    puts $out "* copied from the kit's sky130_fd_sc_hd netlist"
+    foreach line $library {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
+            set copy [expr {$cell in $wanted}]
+            if {$copy} {
+                lappend found $cell
+            }
+        }
+        if {$copy} {
+            puts $out $line
+            if {[regexp {^\.ends} $line]} {
+                set copy 0
+            }
+        }
+    }
+    close $out
+    foreach cell $wanted {
+        if {$cell ni $found} {
+            error "spice: the kit has no cell $cell"
+        }
+    }
 }
