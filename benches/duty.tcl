@@ -27,7 +27,7 @@ alter vband1 = [expr {($band & 2) ? $vdd : 0}]
 "
 set index 0
 foreach vc $vcs {
-    append body "alter vvc = $vc\ntran 10p 100n 0 10p\nwrdata duty_$index.txt v(out)\ndestroy all\n"
+    append body "alter vvc = $vc\ntran 20p 100n 0 20p\nwrdata duty_$index.txt v(out)\ndestroy all\n"
     incr index
 }
 append body .endc

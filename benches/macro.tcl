@@ -64,23 +64,45 @@ proc macro::runts {wave period vdd} {
     return [expr {[measure::runts $pulses $period $vdd] + [measure::bumps $time $clk $vdd [expr {$vdd / 2.0}]]}]
 }
 
-# wake with EN held high
-set body [macro::circuit $band $vc [macro::enable $vdd $en_rise]]
-append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave clk ready xtop.clk_int xtop.ring_en vsupply#branch\n"
-append body "tran 10p $stop 0 10p\nwrdata macro_wake.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready) i(vsupply)\n.endc"
-spice::run macro_wake $body
-set wave [macro::waves macro_wake.txt]
+# wake with EN held high; VC is corrected on the macro itself while CLK is off 256 MHz by more than 0.3%
+proc macro::wake {band vc} {
+    variable en_rise
+    variable stop
+    set vdd [spice::vdd]
+    set threshold [expr {$vdd / 2.0}]
+    set body [macro::circuit $band $vc [macro::enable $vdd $en_rise]]
+    append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave clk ready xtop.clk_int xtop.ring_en vsupply#branch\n"
+    append body "tran 25p $stop 0 25p\nwrdata macro_wake.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready) i(vsupply)\n.endc"
+    spice::run macro_wake $body
+    set wave [macro::waves macro_wake.txt]
+    set time [dict get $wave time]
+    set ready_edges [measure::crossings $time [dict get $wave v(ready)] $threshold rise]
+    if {[llength $ready_edges] == 0} {
+        error "macro: READY did not rise within [expr {$stop * 1e9}] ns"
+    }
+    set t_ready [lindex $ready_edges 0]
+    dict set wave t_ready $t_ready
+    dict set wave f_out [measure::frequency_mhz $time [dict get $wave v(clk)] $threshold [expr {$t_ready + 1e-9}]]
+    return $wave
+}
+
+set macro::en_rise $en_rise
+set macro::stop $stop
+lassign $trim::curve curve_vcs curve_freqs
+for {set attempt 0} {1} {incr attempt} {
+    set wave [macro::wake $band $vc]
+    set f_out [dict get $wave f_out]
+    spice::note [format "wake at band %d, VC %.4f V: CLK %.3f MHz" $band $vc $f_out]
+    if {abs($f_out - 256.0) <= 0.768 || $attempt == 2} {
+        break
+    }
+    set vc [expr {min(1.4, max(0.2, $vc + (256.0 - $f_out) / [trim::slope $curve_vcs $curve_freqs $vc]))}]
+}
 set time [dict get $wave time]
 set clk [dict get $wave v(clk)]
 set clk_int [dict get $wave v(xtop.clk_int)]
-
-set ready_edges [measure::crossings $time [dict get $wave v(ready)] $threshold rise]
-if {[llength $ready_edges] == 0} {
-    error "macro: READY did not rise within [expr {$stop * 1e9}] ns"
-}
-set t_ready [lindex $ready_edges 0]
+set t_ready [dict get $wave t_ready]
 set ready_ns [expr {($t_ready - $en_rise) * 1e9}]
-set f_out [measure::frequency_mhz $time $clk $threshold [expr {$t_ready + 1e-9}]]
 set period [expr {1e-6 / $f_out}]
 set settle_256 [measure::settle_ns $time $clk_int $threshold $en_rise]
 
@@ -94,8 +116,8 @@ foreach t $clk_rises {
 set current [lmap i [dict get $wave i(vsupply)] {expr {-$i}}]
 set supply_mw [expr {1e3 * $vdd * [measure::mean_between $time $current [lindex $window 0] [lindex $window end]]}]
 set runts [macro::runts $wave $period $vdd]
-spice::note [format "wake at band %d, VC %.4f V: READY %.2f ns, CLK %.3f MHz, %.3f mW, %d runts" \
-    $band $vc $ready_ns $f_out $supply_mw $runts]
+spice::note [format "wake at band %d, VC %.4f V: READY %.2f ns, CLK %.3f MHz, %.3f mW, %d runts, settled in %.2f ns" \
+    $band $vc $ready_ns $f_out $supply_mw $runts $settle_256]
 
 # EN falling across one period of clk_int, and 0.3 ns ahead of a rising edge
 set int_rises [measure::crossings $time $clk_int $threshold rise]
@@ -120,7 +142,7 @@ set index 0
 foreach offset $offsets {
     set fall [expr {$reference + $offset}]
     append body "alter ven pwl = \[ [macro::enable $vdd $en_rise $fall] \]\n"
-    append body "tran 10p $fall_stop 0 10p\nwrdata macro_fall_$index.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready)\ndestroy all\n"
+    append body "tran 40p $fall_stop 0 40p\nwrdata macro_fall_$index.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready)\ndestroy all\n"
     incr index
 }
 append body .endc

@@ -1,18 +1,24 @@
 .subckt tileclock_band OUTP OUTN BAND0 BAND1 VDD VSS
 
 * unit capacitors
-xcup OUTP BOTUP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcun OUTN BOTUN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* 4.75: c_u from the tiling rule at ss_hot with 3% margin
+xcup OUTP BOTUP sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+xcun OUTN BOTUN sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+* 1.5: ron far below 1/(omega c_u), small drain junction left on an off plate
 xsup BOTUP BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsun BOTUN BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xhup BOTUP BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhun BOTUN BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l 8: over 10/(omega c_u) at 218 MHz at ff_cold
+xhup BOTUP BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhun BOTUN BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * double capacitors
-xcdp OUTP BOTDP sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcdn OUTN BOTDN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* 6.78: twice the unit area
+xcdp OUTP BOTDP sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78
+xcdn OUTN BOTDN sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78
+* 3: twice the unit switch
 xsdp BOTDP BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsdn BOTDN BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* l 6: over 10/(omega 2 c_u) at 218 MHz at ff_cold
 xhdp BOTDP BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhdn BOTDN BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -1,8 +1,8 @@
 .subckt tileclock_d2s INP INN RING_EN OUT VDD VSS
 
 * enable
-* minimum, static in use
-xenp enable_b RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1/0.42 um: static in use, parks OUT in a few hundred ps
+xenp enable_b RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenn enable_b RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail
@@ -33,18 +33,19 @@ xpr amp bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xcb bias RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xca amp RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output inverters
+* output stages
 * 1.2/0.5 um: light load on amp, threshold near the balanced amp level
 xi1p mid amp VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xi1n mid amp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* second stage is a nor with enable_b, so OUT parks low
-* 5 um each in series: about 25 fF of sequencer clock pins on clk_int
-xi2e stack enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The second stage is a NOR with enable_b, so OUT parks low. Its enable PMOS is
+* hvt because it is off and leaking in sleep.
+* 6 um hvt and 5 um in series: about 25 fF of sequencer clock pins on clk_int
+xi2e stack enable_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xi2p OUT mid stack VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 1 um: matches the series pull-up
 xi2n OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.42 um: park pull-down
-xi2s OUT enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1 um: park pull-down
+xi2s OUT enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 cw1 enable_b VSS 1f
@@ -53,8 +54,8 @@ cw3 foot VSS 1f
 cw4 bias VSS 2f
 cw5 amp VSS 1.5f
 cw6 mid VSS 1f
-cw10 stack VSS 1f
-cw7 OUT VSS 2f
-cw8 INP VSS 1f
-cw9 INN VSS 1f
+cw7 stack VSS 1f
+cw8 OUT VSS 2f
+cw9 INP VSS 1f
+cw10 INN VSS 1f
 .ends

@@ -5,13 +5,15 @@ namespace eval trim {
     variable measure_from 50e-9
     variable stop 100e-9
     variable enable_edge 1.05e-9
+    variable step 25p
 }
 
-# ring and D2S with the bench's sources; RING_EN rises at 1 ns through a kit buffer
+# ring and D2S as in the macro, with the CLK buffer idle; RING_EN rises at 1 ns through a kit buffer
 proc trim::core {} {
     set vdd [spice::vdd]
     return [join [list \
         [spice::include ip/tileclock_ring.spice] \
+        [spice::include ip/tileclock_analog.spice] \
         "Vsupply vsupply 0 $vdd" \
         "Rsupply vsupply vdd 1" \
         "Vvc vc_source 0 0.8" \
@@ -22,10 +24,9 @@ proc trim::core {} {
         "Rband1 band1_source band1 1k" \
         "Venable enable 0 pulse(0 $vdd 1n 100p 100p 1 2)" \
         "Xenable enable 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2" \
-        "Xring vc band0 band1 ring_en s3p s3n vdd 0 tileclock_ring" \
-        "Xd2s s3p s3n ring_en clk vdd 0 tileclock_d2s" \
+        "Xanalog vc band0 band1 ring_en clk 0 clk_out vdd 0 tileclock_analog" \
         "Xload clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2" \
-        "Cwire clk 0 5f"] \n]
+        "Cload clk 0 10f"] \n]
 }
 
 # one wake from RING_EN for each {band vc}; returns a dict per point with f_mhz and settle_ns
@@ -33,6 +34,7 @@ proc trim::sweep {name points} {
     variable measure_from
     variable stop
     variable enable_edge
+    variable step
     set vdd [spice::vdd]
     set lines [list [trim::core] .control set\ wr_singlescale set\ wr_vecnames "save clk"]
     set index 0
@@ -41,7 +43,7 @@ proc trim::sweep {name points} {
         lappend lines "alter vband0 = [expr {($band & 1) ? $vdd : 0}]"
         lappend lines "alter vband1 = [expr {($band & 2) ? $vdd : 0}]"
         lappend lines "alter vvc = $vc"
-        lappend lines "tran 10p $stop 0 10p"
+        lappend lines "tran $step $stop 0 $step"
         lappend lines "wrdata ${name}_$index.txt v(clk)"
         lappend lines "destroy all"
         incr index
@@ -116,6 +118,7 @@ proc trim::vc_for {choice targets} {
     set inner [trim::frequencies [trim::sweep curve [list [list $band 0.5] [list $band 0.8] [list $band 1.1]]]]
     set freqs [list $f_low_end {*}$inner $f_high_end]
     spice::note "band $band curve: VC $vcs -> MHz $freqs"
+    variable curve [list $vcs $freqs]
 
     set guesses {}
     foreach target $targets {
