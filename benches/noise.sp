@@ -1,6 +1,6 @@
 tileclock phase noise at 1 MHz from .noise of one cell at mid-swing
 
-.param vcset=0.8 bit0=1 bit1=0
+.param vcset=0.8 bit0=0 bit1=0
 .include ip/tileclock_ring.spice
 
 * supplies and pins
@@ -15,7 +15,7 @@ rband1 band1_source band1 1k
 
 * balanced replica for the mid-swing voltage; a third of the ring footer
 xreplica repn repp repp repn repp repn vc repfoot vdd 0 tileclock_cell
-xrepfooter repfoot vdd 0 0 sky130_fd_pr__nfet_01v8 w=6.67 l=0.15 ad=1.934 as=1.934 pd=14.5 ps=14.5
+xrepfooter repfoot vdd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cell under test with its ring loads: next stage, the stage that takes it as auxiliary input, a band bank, the d2s copy
 vinp inp 0 dc 1.0 ac 1
@@ -27,10 +27,8 @@ xnext outp outn auxp auxn nextp nextn vc foot vdd 0 tileclock_cell
 xafter inp inn outp outn afterp aftern vc foot vdd 0 tileclock_cell
 xband outp outn band0 band1 vdd 0 tileclock_band
 xdummyn1 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummyp1 vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdummyn2 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummyp2 vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfooter foot vdd 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfooter foot vdd 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 cwoutp outp 0 4f
 cwoutn outn 0 4f
 

@@ -1,6 +1,7 @@
 tileclock ring start-up from a supply ramp with device noise alone
 
-.param vcset=0.8 bit0=1 bit1=0
+* the slowest setting: band 3, VC 1.4 V
+.param vcset=1.4 bit0=1 bit1=1
 .param noise_step=10p noise_sigma=0
 .include ip/tileclock_ring.spice
 
@@ -11,7 +12,7 @@ rcontrol vc_source vc 10k
 vtestb0 testb0 0 {bit0*vdd}
 vtestb1 testb1 0 {bit1*vdd}
 xreplica repn repp repp repn repp repn vc repfoot vtest 0 tileclock_cell
-xrepfooter repfoot vtest 0 0 sky130_fd_pr__nfet_01v8 w=6.67 l=0.15 ad=1.934 as=1.934 pd=14.5 ps=14.5
+xrepfooter repfoot vtest 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vinp inp 0 dc 1.0
 vinn inn 0 dc 1.0
 vauxp auxp 0 dc 1.0
@@ -21,7 +22,7 @@ xcell inp inn auxp auxn outp outn vc foot vtest 0 tileclock_cell
 xnext outp outn auxp auxn nextp nextn vc foot vtest 0 tileclock_cell
 xafter inp inn outp outn afterp aftern vc foot vtest 0 tileclock_cell
 xband outp outn testb0 testb1 vtest 0 tileclock_band
-xfooter foot vtest 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfooter foot vtest 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * ring on a ramped supply, released from the start
 vsupply vsupply 0 pwl(0 0 1n 0 21n {vdd})

@@ -7,9 +7,11 @@ xcun OUTN BOTUN sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
 * 1.5: ron far below 1/(omega c_u), small drain junction left on an off plate
 xsup BOTUP BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsun BOTUN BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* l 8: over 10/(omega c_u) at 218 MHz at ff_cold
-xhup BOTUP BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhun BOTUN BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* An off plate is held at its own node's common mode, not at VDD, so its swing
+* stays inside the rails and the capacitor has no charge to lose at wake.
+* l 4: far over 10/(omega c_u) at 218 MHz with the gate only a node level below the source
+xhup BOTUP BAND0 OUTP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhun BOTUN BAND0 OUTN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * double capacitors
 * 6.78: twice the unit area
@@ -18,9 +20,9 @@ xcdn OUTN BOTDN sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78
 * 3: twice the unit switch
 xsdp BOTDP BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsdn BOTDN BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* l 6: over 10/(omega 2 c_u) at 218 MHz at ff_cold
-xhdp BOTDP BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhdn BOTDN BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l 4: as the unit holder
+xhdp BOTDP BAND1 OUTP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhdn BOTDN BAND1 OUTN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wiring
 cwoutp OUTP VSS 2f

@@ -20,15 +20,11 @@ xfooter FOOT RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35
 xkick RING_EN S1P sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * d2s input copies
-* first-cut d2s input per node (nfet 1 um, pfet 2 um), so stages 1 and 2 see the load of stage 3
+* the d2s input gate per node (nfet 1 um), so stages 1 and 2 see the load of stage 3
 xd2sn1p VSS S1P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2sp1p VDD S1P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2sn1n VSS S1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2sp1n VDD S1N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2sn2p VSS S2P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2sp2p VDD S2P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2sn2n VSS S2N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2sp2n VDD S2N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wiring
 cws1p S1P VSS 4f

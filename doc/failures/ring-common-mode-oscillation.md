@@ -10,7 +10,7 @@ The cell has no tail source, so every stage is also an inverting amplifier for t
 
 ## Fix
 
-The auxiliary pair is 0.58 um against 1.34 um of diode and 0.79 um of cross-coupled load (a near 0.21), and the cross-coupled pair is kept at about 0.6 of the diode load. Below 0.5 the ring at ss_cold fell into the common-mode mode again. The ring then runs differentially in every band at VC 0.2, 0.8 and 1.4 V at all five corners in benches/ring.sp.
+The auxiliary pair is 0.57 um against 1.31 um of diode and 0.77 um of cross-coupled load (a near 0.21), and the cross-coupled pair is kept at about 0.6 of the diode load. Below 0.5 the ring at ss_cold fell into the common-mode mode again. The ring then runs differentially in every band at VC 0.2, 0.8 and 1.4 V at all five corners in benches/ring.sp.
 
 ## Runs
 
