@@ -96,7 +96,12 @@ for {set attempt 0} {1} {incr attempt} {
     if {abs($f_out - 256.0) <= 0.768 || $attempt == 2} {
         break
     }
-    set vc [expr {min(1.4, max(0.2, $vc + (256.0 - $f_out) / [trim::slope $curve_vcs $curve_freqs $vc]))}]
+    set next [expr {min(1.4, max(0.2, $vc + (256.0 - $f_out) / [trim::slope $curve_vcs $curve_freqs $vc]))}]
+    if {$next == $vc} {
+        spice::note "VC is at the end of its range, 256 MHz is out of reach in band $band"
+        break
+    }
+    set vc $next
 }
 set time [dict get $wave time]
 set clk [dict get $wave v(clk)]

@@ -40,7 +40,7 @@ xi1n mid amp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * The second stage is a NOR with enable_b, so OUT parks low. Its enable PMOS is
 * hvt because it is off and leaking in sleep.
 * 6 um hvt and 5 um in series: about 25 fF of sequencer clock pins on clk_int
-xi2e stack enable_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xi2e stack enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xi2p OUT mid stack VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 1 um: matches the series pull-up
 xi2n OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

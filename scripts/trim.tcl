@@ -31,14 +31,54 @@ proc trim::core {} {
 
 # one wake from RING_EN for each {band vc}; returns a dict per point with f_mhz and settle_ns
 proc trim::sweep {name points} {
-    variable measure_from
     variable stop
+    set stops [lrepeat [llength $points] $stop]
+    set result [trim::wakes $name $points $stops]
+
+    # slow points (the 1.62 V corners in the high bands) run again for 12 periods after the measure window opens
+    variable measure_from
+    set again {}
+    set again_stops {}
+    set where {}
+    foreach point $points outcome $result position [trim::range [llength $points]] {
+        if {[dict exists $outcome estimate_mhz]} {
+            lappend again $point
+            lappend again_stops [expr {min(800e-9, $measure_from + 12e-6 / [dict get $outcome estimate_mhz])}]
+            lappend where $position
+        }
+    }
+    if {[llength $again] > 0} {
+        foreach position $where outcome [trim::wakes ${name}_long $again $again_stops] {
+            lset result $position $outcome
+        }
+    }
+
+    foreach point $points outcome $result {
+        if {![dict exists $outcome f_mhz]} {
+            lassign $point band vc
+            error "trim: no oscillation at band $band, VC $vc: [dict get $outcome error]"
+        }
+    }
+    return $result
+}
+
+proc trim::range {count} {
+    set list {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend list $i
+    }
+    return $list
+}
+
+# one ngspice run for a list of wakes, each with its own stop time
+proc trim::wakes {name points stops} {
+    variable measure_from
     variable enable_edge
     variable step
     set vdd [spice::vdd]
     set lines [list [trim::core] .control set\ wr_singlescale set\ wr_vecnames "save clk"]
     set index 0
-    foreach point $points {
+    foreach point $points stop $stops {
         lassign $point band vc
         lappend lines "alter vband0 = [expr {($band & 1) ? $vdd : 0}]"
         lappend lines "alter vband1 = [expr {($band & 2) ? $vdd : 0}]"
@@ -57,11 +97,26 @@ proc trim::sweep {name points} {
         set wave [measure::read_wrdata [spice::data ${name}_$i.txt]]
         set time [dict get $wave time]
         set clk [dict get $wave v(clk)]
-        lassign [lindex $points $i] band vc
-        if {[catch {measure::frequency_mhz $time $clk $threshold $measure_from} f]} {
-            error "trim: no oscillation at band $band, VC $vc: $f"
+        set rises [measure::crossings $time $clk $threshold rise]
+        set late 0
+        foreach t $rises {
+            if {$t > $measure_from} {
+                incr late
+            }
         }
-        set point [dict create f_mhz $f]
+        if {$late < 4 || [llength $rises] < 10} {
+            # too few periods for the frequency and the settling: estimate from what is there
+            if {[llength $rises] >= 2} {
+                set span [expr {[lindex $rises end] - [lindex $rises 0]}]
+                set estimate [expr {1e-6 * ([llength $rises] - 1) / $span}]
+            } else {
+                set estimate 10.0
+            }
+            lappend result [dict create estimate_mhz $estimate \
+                error "[llength $rises] rising edges of clk in [expr {[lindex $stops $i] * 1e9}] ns"]
+            continue
+        }
+        set point [dict create f_mhz [measure::frequency_mhz $time $clk $threshold $measure_from]]
         if {[catch {measure::settle_ns $time $clk $threshold $enable_edge} settle]} {
             dict set point settle_error $settle
         } else {
@@ -121,8 +176,19 @@ proc trim::vc_for {choice targets} {
     variable curve [list $vcs $freqs]
 
     set guesses {}
+    set lowest [tcl::mathfunc::min {*}$freqs]
+    set highest [tcl::mathfunc::max {*}$freqs]
     foreach target $targets {
-        lappend guesses [measure::vc_for_frequency $vcs $freqs $target]
+        if {$target < $lowest || $target > $highest} {
+            # out of the band's reach: run at the nearer end, so the figure shows the miss
+            set end [expr {abs($target - $lowest) < abs($target - $highest) ? $lowest : $highest}]
+            set vc [lindex $vcs [lsearch -exact $freqs $end]]
+            spice::note [format "target %.1f MHz is outside band %d (%.2f to %.2f MHz): VC held at %.1f V" \
+                $target $band $lowest $highest $vc]
+            lappend guesses $vc
+        } else {
+            lappend guesses [measure::vc_for_frequency $vcs $freqs $target]
+        }
     }
     set points {}
     foreach vc $guesses {
