@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all seq macro test check clean
+.PHONY: all seq macro test check clean plots block
 
 all: seq
 
@@ -34,3 +34,14 @@ check: seq test
 
 clean:
 	rm -rf build/seq
+
+# datasheet plots from the last signoff run; needs matplotlib
+PYTHON ?= python3
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/tileclock
+
+# one block bench at one corner, outside CI
+BENCH ?= ring
+CORNER ?= tt
+block: seq
+	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH)_$(CORNER)

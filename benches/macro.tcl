@@ -5,8 +5,8 @@ source [file join $root scripts trim.tcl]
 
 set vdd [spice::vdd]
 set threshold [expr {$vdd / 2.0}]
-set en_rise 5e-9
-set stop 200e-9
+set en_rise 20e-9
+set stop 215e-9
 
 # band and VC for 256 MHz
 set choice [trim::search]
@@ -35,7 +35,11 @@ proc macro::circuit {band vc enable} {
         "Ren en_source en 1k" \
         "Xtop vdd 0 vc band1 band0 en clk ready tileclock" \
         "Cclk clk 0 0.5p" \
-        "Cready ready 0 50f"] \n]
+        "Cready ready 0 50f" \
+        "* EN has been low for long: the ring is held, clk_int low and the clock gate closed." \
+        "* Without the initial values the operating point is the ring's balanced point with clk_int high," \
+        "* from which a simulation without noise takes tens of nanoseconds to leave." \
+        ".ic v(xtop.clk_int)=0 v(xtop.xseq.gate_high)=0"] \n]
 }
 
 # EN as PWL points: rises at en_rise, falls (50% point) at fall when given
@@ -57,11 +61,32 @@ proc macro::waves {name} {
     return $wave
 }
 
-proc macro::runts {wave period vdd} {
-    set time [dict get $wave time]
-    set clk [dict get $wave v(clk)]
+# runts and glitches on CLK from the EN rise on; the kit latches power up in any state,
+# so the held state is reached only after the first few nanoseconds with EN low
+proc macro::runts {wave period vdd from} {
+    set time {}
+    set clk {}
+    foreach t [dict get $wave time] v [dict get $wave v(clk)] {
+        if {$t >= $from} {
+            lappend time $t
+            lappend clk $v
+        }
+    }
     set pulses [measure::pulses $time $clk [expr {$vdd / 2.0}]]
     return [expr {[measure::runts $pulses $period $vdd] + [measure::bumps $time $clk $vdd [expr {$vdd / 2.0}]]}]
+}
+
+# ring_en, clk_int and CLK must be low when EN rises
+proc macro::held {wave at vdd} {
+    foreach t [dict get $wave time] en [dict get $wave v(xtop.ring_en)] c [dict get $wave v(xtop.clk_int)] k [dict get $wave v(clk)] {
+        if {$t >= $at} {
+            if {$en > 0.1 * $vdd || $c > 0.1 * $vdd || $k > 0.1 * $vdd} {
+                error "macro: the ring is not held when EN rises at [expr {$at * 1e9}] ns"
+            }
+            return
+        }
+    }
+    error "macro: no sample at [expr {$at * 1e9}] ns"
 }
 
 # wake with EN held high; VC is corrected on the macro itself while CLK is off 256 MHz by more than 0.3%
@@ -120,7 +145,8 @@ foreach t $clk_rises {
 }
 set current [lmap i [dict get $wave i(vsupply)] {expr {-$i}}]
 set supply_mw [expr {1e3 * $vdd * [measure::mean_between $time $current [lindex $window 0] [lindex $window end]]}]
-set runts [macro::runts $wave $period $vdd]
+macro::held $wave [expr {$en_rise - 0.1e-9}] $vdd
+set runts [macro::runts $wave $period $vdd $en_rise]
 spice::note [format "wake at band %d, VC %.4f V: READY %.2f ns, CLK %.3f MHz, %.3f mW, %d runts, settled in %.2f ns" \
     $band $vc $ready_ns $f_out $supply_mw $runts $settle_256]
 
@@ -156,7 +182,7 @@ spice::run macro_fall $body
 set lockups 0
 for {set i 0} {$i < $index} {incr i} {
     set fall_wave [macro::waves macro_fall_$i.txt]
-    set count [macro::runts $fall_wave $period $vdd]
+    set count [macro::runts $fall_wave $period $vdd $en_rise]
     incr runts $count
     set fall_time [dict get $fall_wave time]
     # 15 ns after EN falls the ring must be held and clk_int low

@@ -29,6 +29,9 @@ cring_en ring_en 0 6f
 cclk clk 0 0.5p
 cready ready 0 50f
 
+* held state before EN rises, so the wake starts from the kick as in use
+.ic v(clk_int)=0 v(xseq.gate_high)=0
+
 .tran 10p 400n 0 50p
 
 * idle current after the nodes have settled

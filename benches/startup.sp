@@ -61,15 +61,22 @@ alterparam noise_sigma = $&sigma
 reset
 
 save vdd s3p s3n
-tran 10p 150n 0 10p
+tran 10p 300n 0 10p
 let vd = v(s3p) - v(s3n)
 let vdd_final = v(vdd)[length(v(vdd)) - 1]
 let vdd_level = 0.9 * vdd_final
 meas tran vdd_good when v(vdd)=vdd_level rise=1
-meas tran swing max vd from=130n to=150n
-let full = 0.9 * swing
-meas tran full_swing when vd=full rise=1
-let start_ns = 1e9 * (full_swing - vdd_good)
+meas tran swing max vd from=270n to=300n
+
+* a ring that never reaches a real swing reports the whole record, which fails the row
+if swing > 0.4
+  let full = 0.9 * swing
+  meas tran full_swing when vd=full rise=1
+  let start_ns = 1e9 * (full_swing - vdd_good)
+else
+  echo "no differential swing above 0.4 V by 300 ns: start_ns is the record length after VDD is good"
+  let start_ns = 1e9 * (300e-9 - vdd_good)
+end
 echo "start_ns = $&start_ns"
 .endc
 .end

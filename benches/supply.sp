@@ -1,14 +1,14 @@
 * tileclock frequency against supply, band 1, VC 0.8 V
 .include ip/tileclock_ring.spice
 
-vsupply vsupply 0 1.8
+vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 1
 vvc vc_source 0 0.8
 rvc vc_source vc 10k
-vband0 band0_source 0 1.8
+vband0 band0_source 0 {vdd}
 rband0 band0_source band0 1k
 rband1 band1 0 1k
-venable enable 0 pulse(0 1.8 1n 100p 100p 1 2)
+venable enable 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 xenable enable 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2
 xring vc band0 band1 ring_en s3p s3n vdd 0 tileclock_ring
 xd2s s3p s3n ring_en clk vdd 0 tileclock_d2s
@@ -17,6 +17,13 @@ cwire clk 0 5f
 
 .control
 save clk
+
+* the corner's own supply, then the three points of the range
+tran 10p 100n 0 10p
+meas tran pc trig v(clk) val=0.9 rise=1 td=50n targ v(clk) val=0.9 rise=6 td=50n
+let fc = 5/pc/1e6
+echo "f_corner_mhz = $&fc"
+destroy all
 alter vsupply = 1.62
 alter vband0 = 1.62
 alter venable pulse = [ 0 1.62 1n 100p 100p 1 2 ]

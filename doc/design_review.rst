@@ -20,7 +20,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
    * - R2
      - The common-mode step at wake couples through the varactors into VC and spoils the 40 ns settling.
      - serious
-     - In sleep the footer is off and the diode loads hold every output near the running common mode. A MIM kick on stage 1 starts the ring. The total varactor capacitance on VC is kept under 1.2 pF (12 ns with the 10 kOhm source).
+     - A MIM kick on stage 1 starts the ring, and the total varactor capacitance on VC is kept under 1.2 pF (11.8 ns with the 10 kOhm source at ss_cold). The diode loads do not hold the outputs near the running common mode in sleep, since they carry no current there, and the nodes float to about VDD. The step on VC is therefore near the full 0.9 V, and VC recovers in about 15 ns at tt. Off band plates follow their node (see R6), so they add no slow tail.
      - Bench macro prints settle_ns as the worst of wakes at VC 0.2 V, at the 256 MHz point and at VC 1.4 V.
    * - R3
      - Duty judged in bands and at frequencies the counter never uses fails a design that is right at 256 MHz.
@@ -40,7 +40,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
    * - R6
      - A minimum-size bottom-plate holder leaves an off band capacitor on the node.
      - serious
-     - The holder is a long pfet_01v8 whose resistance is at least ten times the capacitor's reactance at 218 MHz.
+     - The holder is a long pfet_01v8 (W 0.42 um, L 4 um) whose resistance is far above ten times the capacitor's reactance at 218 MHz. It ties an off plate to its own stage node rather than to VDD. Held at VDD, the plate swung above VDD and forward-biased the holder's drain at each peak, and it took about 20 ns to recover after a wake.
      - Bench trim, whose log shows each band step.
    * - R7
      - Wiring the double capacitor to the wrong switch only swaps two codes, so the planted fault could not be caught.
@@ -75,8 +75,8 @@ The plan of tileclock was reviewed before design work by readers who had only th
    * - S1
      - EN falls 0.3 ns before clk_int rises. ring_en drops, the D2S starts to park, while the clock gate has already latched the old enable and passes a pulse a few hundred picoseconds long.
      - serious
-     - A kit latch copies the clock gate's latch, and its output keeps ring_en high until the gate has closed and clk_int is low again.
-     - Bench macro steps the EN fall over one whole period of clk_int and 0.3 ns ahead of a rising edge, and counts runts and lock-ups.
+     - A kit latch open while clk_int is high passes the gate enable to the clock gate, so GATE never moves near a rising edge. A second kit latch copies the clock gate's latch and keeps ring_en high until the gate has closed and clk_int is low again. An EN fall in a low phase now lets one more whole pulse through.
+     - Bench macro steps the EN fall over one whole period of clk_int and 0.3 ns ahead of a rising edge, and counts runts and lock-ups. benches/en_fall_sweep.sp steps it from 0.29 to 0.21 ns ahead of a rising edge in 10 ps steps on the gate netlist (make block BENCH=en_fall_sweep, outside CI).
    * - S2
      - The duty bench has no clock-tree buffers of the routed sequencer in the CLK path, whose skew adds to the 230 ps budget.
      - serious

@@ -34,13 +34,15 @@ xcb bias RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xca amp RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output stages
-* 1.2/0.5 um: light load on amp, threshold near the balanced amp level
-xi1p mid amp VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* 1.5/0.5 um: light load on amp, threshold near the balanced amp level
+* l=0.18: off in sleep with amp clamped high
+xi1p mid amp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xi1n mid amp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * The second stage is a NOR with enable_b, so OUT parks low. Its enable PMOS is
-* hvt because it is off and leaking in sleep.
-* 6 um hvt and 5 um in series: about 25 fF of sequencer clock pins on clk_int
-xi2e stack enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* off across the full supply in sleep, so it is at l=0.18, where a pfet_01v8
+* leaks about a hundredth of its l=0.15 current at ff, 1.98 V and 125 C.
+* 7.5 um at l=0.18 and 5 um in series: about 25 fF of sequencer clock pins on clk_int
+xi2e stack enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.18 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xi2p OUT mid stack VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 1 um: matches the series pull-up
 xi2n OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,7 +10,7 @@ The amplifier needs VDD above Vgs,n + |Vgs,p| plus the drop of two tails. At ss_
 
 ## Fix
 
-tileclock_d2s is now an nfet_01v8 pair with a pfet_01v8 mirror load. Its main tail is gated by the mirror node (self-biased), and a 0.6 um tail gated by RING_EN keeps the pair running at ss_cold, where the mirror node is too low to turn the main tail on. Sleep clamps pull both mirror nodes high, never low. A low clamp draws current through the input pair, whose gates stay at the held ring common mode (45 to 133 uA at tt in the first try). The second output stage is a NOR with the inverted enable, so OUT parks low. Its enable PMOS is hvt, because a standard-vt one is the largest sleep leaker of the block at ff_hot (0.54 uA in total before the change).
+tileclock_d2s is now an nfet_01v8 pair with a pfet_01v8 mirror load. Its main tail is gated by the mirror node (self-biased), and a 0.6 um tail gated by RING_EN keeps the pair running at ss_cold, where the mirror node is too low to turn the main tail on. Sleep clamps pull both mirror nodes high, never low. A low clamp draws current through the input pair, whose gates stay at the held ring common mode (45 to 133 uA at tt in the first try). The second output stage is a NOR with the inverted enable, so OUT parks low. Its enable PMOS is at L = 0.18 um, because at the minimum length it is the largest sleep leaker of the block at ff_hot (0.54 uA in total before the change).
 
 ## Runs
 
