@@ -27,7 +27,8 @@ test:
 check: seq test
 	status=0; \
 	for config in $(CONFIGS); do \
-	    tclsh scripts/timed.tcl signoff run $$config || status=1; \
+	    signoff run $$config || status=1; \
+	    tclsh scripts/bench_times.tcl build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

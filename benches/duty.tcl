@@ -44,3 +44,5 @@ foreach target $targets vc $vcs i {0 1 2} {
     lappend duties $duty
 }
 spice::figure duty_pct [measure::worst farthest:50 $duties]
+
+spice::note [format "bench CPU: %.1f s" [spice::child_cpu]]

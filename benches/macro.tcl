@@ -220,3 +220,5 @@ spice::figure supply_mw $supply_mw
 spice::figure band $band
 spice::figure vc_v $vc
 spice::figure en_fall_lockups $lockups
+
+spice::note [format "bench CPU: %.1f s" [spice::child_cpu]]

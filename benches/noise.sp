@@ -80,5 +80,6 @@ echo "f0_mhz = $&f0_mhz"
 echo "slope_v_per_ns = $&slope_v_per_ns"
 echo "sigma_ps = $&sigma_ps"
 echo "pn_1mhz_dbc = $&pn"
+rusage time
 .endc
 .end

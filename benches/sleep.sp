@@ -49,4 +49,8 @@ cready ready 0 50f
 .meas tran ring_en_v max v(ring_en) from=300n to=400n
 .meas tran clk_int_v max v(clk_int) from=300n to=400n
 .meas tran ready_v max v(ready) from=300n to=400n
+.control
+run
+rusage time
+.endc
 .end

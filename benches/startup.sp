@@ -78,5 +78,6 @@ else
   let start_ns = 1e9 * (300e-9 - vdd_good)
 end
 echo "start_ns = $&start_ns"
+rusage time
 .endc
 .end

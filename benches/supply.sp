@@ -57,5 +57,6 @@ let fs[1] = $freq1
 let fs[2] = $freq2
 let shift = 100*(vecmax(fs) - vecmin(fs))/fs[1]
 echo "shift_pct = $&shift"
+rusage time
 .endc
 .end

@@ -53,6 +53,7 @@ proc spice::run {name body} {
 
     set log [file join $dir $name.log]
     set start [clock milliseconds]
+    set cpu_start [spice::child_cpu]
     set status [catch {exec sh -c "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1"} result]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set text ""
@@ -69,8 +70,17 @@ proc spice::run {name body} {
             error "spice: $name: $line (see $log)"
         }
     }
-    spice::note [format "ngspice %s: %.1f s" $name $seconds]
+    spice::note [format "ngspice %s: %.1f s, %.1f s CPU" $name $seconds [expr {[spice::child_cpu] - $cpu_start}]]
     return $text
+}
+
+# CPU seconds of the finished child processes of this one (utime and stime of waited-for children)
+proc spice::child_cpu {} {
+    set chan [open /proc/self/stat]
+    set fields [split [regsub {^.*\) } [read $chan] ""]]
+    close $chan
+    # fields from the state onwards: cutime and cstime are the 14th and 15th
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }
 
 # the path of a waveform file that a deck wrote with wrdata
