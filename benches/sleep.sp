@@ -3,10 +3,14 @@
 .include build/seq/tileclock_seq.spice
 
 * one supply source per block, so each share is seen
-vring vdd_ring 0 {vdd}
-vd2s vdd_d2s 0 {vdd}
-vbuf vdd_buf 0 {vdd}
-vseq vdd_seq 0 {vdd}
+vring ring_source 0 {vdd}
+rring ring_source vdd_ring 1
+vd2s d2s_source 0 {vdd}
+rd2s d2s_source vdd_d2s 1
+vbuf buf_source 0 {vdd}
+rbuf buf_source vdd_buf 1
+vseq seq_source 0 {vdd}
+rseq seq_source vdd_seq 1
 
 * static pins through 1 kOhm; band 0 leaves every holder on
 vvc vc_source 0 0.8
@@ -32,6 +36,8 @@ cready ready 0 50f
 * held state before EN rises, so the wake starts from the kick as in use
 .ic v(clk_int)=0 v(xseq.gate_high)=0
 
+* acct prints the analysis time
+.option acct
 .tran 10p 400n 0 50p
 
 * idle current after the nodes have settled
@@ -49,8 +55,4 @@ cready ready 0 50f
 .meas tran ring_en_v max v(ring_en) from=300n to=400n
 .meas tran clk_int_v max v(clk_int) from=300n to=400n
 .meas tran ready_v max v(ready) from=300n to=400n
-.control
-run
-rusage time
-.endc
 .end

@@ -19,33 +19,33 @@ cwire clk 0 5f
 save clk
 
 * the corner's own supply, then the three points of the range
-tran 10p 100n 0 10p
-meas tran pc trig v(clk) val=0.9 rise=1 td=50n targ v(clk) val=0.9 rise=6 td=50n
-let fc = 5/pc/1e6
+tran 10p 150n 0 10p
+meas tran pc trig v(clk) val=0.9 rise=1 td=60n targ v(clk) val=0.9 rise=5 td=60n
+let fc = 4/pc/1e6
 echo "f_corner_mhz = $&fc"
 destroy all
 alter vsupply = 1.62
 alter vband0 = 1.62
 alter venable pulse = [ 0 1.62 1n 100p 100p 1 2 ]
-tran 10p 100n 0 10p
-meas tran p0 trig v(clk) val=0.81 rise=1 td=50n targ v(clk) val=0.81 rise=6 td=50n
-let f0 = 5/p0/1e6
+tran 10p 150n 0 10p
+meas tran p0 trig v(clk) val=0.81 rise=1 td=60n targ v(clk) val=0.81 rise=5 td=60n
+let f0 = 4/p0/1e6
 set freq0 = "$&f0"
 destroy all
 alter vsupply = 1.8
 alter vband0 = 1.8
 alter venable pulse = [ 0 1.8 1n 100p 100p 1 2 ]
-tran 10p 100n 0 10p
-meas tran p1 trig v(clk) val=0.9 rise=1 td=50n targ v(clk) val=0.9 rise=6 td=50n
-let f1 = 5/p1/1e6
+tran 10p 150n 0 10p
+meas tran p1 trig v(clk) val=0.9 rise=1 td=60n targ v(clk) val=0.9 rise=5 td=60n
+let f1 = 4/p1/1e6
 set freq1 = "$&f1"
 destroy all
 alter vsupply = 1.98
 alter vband0 = 1.98
 alter venable pulse = [ 0 1.98 1n 100p 100p 1 2 ]
-tran 10p 100n 0 10p
-meas tran p2 trig v(clk) val=0.99 rise=1 td=50n targ v(clk) val=0.99 rise=6 td=50n
-let f2 = 5/p2/1e6
+tran 10p 150n 0 10p
+meas tran p2 trig v(clk) val=0.99 rise=1 td=60n targ v(clk) val=0.99 rise=5 td=60n
+let f2 = 4/p2/1e6
 set freq2 = "$&f2"
 destroy all
 echo "f_1v62_mhz = $freq0"

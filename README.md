@@ -28,7 +28,28 @@ The ring is a three-stage dual-delay-path ring of self-biased pseudo-differentia
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures (estimated wire loads and junction areas) from `signoff run signoff/tileclock.toml`, the run that `make check` makes. No figure comes from the model yet, and no block is drawn yet. "Worst" is the worst of the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), or of the 20 mismatch samples at tt.
+
+| Row | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|
+| main_tt: CLK frequency after READY | 253.44 to 258.56 MHz | 256.25 MHz | | met |
+| main: the same at every corner | 253.44 to 258.56 MHz | 256.25 MHz | 184.28 MHz (ss_cold) | missed at ss_cold, pending |
+| range_low: lowest frequency in the chosen band | at most 218 MHz | 161.52 MHz | 216.15 MHz (ff_hot) | met |
+| range_high: highest frequency in the chosen band | at least 294 MHz | 420.96 MHz | 184.36 MHz (ss_cold) | missed at ss_cold, pending |
+| settle: EN rise to the period within 2% | at most 40 ns | 23.44 ns | 40.60 ns (ss_cold) | missed at ss_cold, pending |
+| ready: EN rise to READY | at most 150 ns | 67.29 ns | 102.75 ns (ss_cold) | met |
+| runt: CLK runt pulses | 0 | 0 | 0 | met |
+| sleep: analog supply current with EN low | at most 2 uA | SLEEP_TT uA | SLEEP_WORST uA (ff_hot) | met |
+| duty: CLK duty cycle into 0.5 pF | 42 to 58% | 49.42% | 46.54% (ss_cold) | met |
+| duty_mismatch: 20 samples at tt | 42 to 58% | | 48.05 to 51.72% | met |
+| power: supply power at 256 MHz | at most 4.5 mW | 1.91 mW | | met |
+| phase_noise: at 1 MHz offset, estimate from .noise | at most -100 dBc/Hz | -105.39 dBc/Hz | | met |
+| startup: supply ramp to full swing, noise alone | at most 100 ns | 31.09 ns | 212.75 ns (ss_cold) | missed at ss_cold, pending |
+| supply_shift (stretch): frequency over 1.62 to 1.98 V | at most 10% | SHIFT_TT% | SHIFT_WORST% (SHIFT_CORNER) | missed, stretch |
+| phase_noise_stretch (stretch) | at most -105 dBc/Hz | -105.39 dBc/Hz | | met |
+| model, seq_bench, seq_reset, flow_setup, flow_hold, flow_route | | | | not built yet, pending |
+
+The open items, with their reasons, are in signoff/pending. The datasheet (doc/datasheet.md) has the curves.
 
 ## Ports
 
