@@ -79,7 +79,7 @@ def main():
         band, vcs, freqs = curve(command_log(run, "macro", corner))
         axes.plot(vcs, freqs, marker="o", label=f"{corner}, band {band}")
     axes.set_xlabel("VC (V)")
-    axes.set_ylabel("CLK frequency (MHz)")
+    axes.set_ylabel("clk_int frequency (MHz)")
     axes.set_title("Tuning curve in the chosen band (bench macro)")
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -93,7 +93,8 @@ def main():
     for row, (name, label) in zip(rows, [("v(xtop.clk_int)", "clk_int"), ("v(clk)", "CLK"), ("v(ready)", "READY")]):
         row.plot(time_ns, wave[name], lw=0.6)
         row.set_ylabel(f"{label} (V)")
-    rows[-1].set_xlabel("time (ns), EN rises at 5 ns")
+    rows[-1].set_xlabel("time (ns), EN rises at 20 ns")
+    rows[-1].set_xlim(10, time_ns[-1])
     rows[0].set_title("Wake from EN at tt, VC set for 256 MHz (bench macro)")
     figure.tight_layout()
     figure.savefig(out / "wake.png")

@@ -2,7 +2,7 @@
 
 tileclock is a power-gated, voltage-controlled ring oscillator macro on SKY130 that gives a digital PWM its 256 MHz counter clock. It runs from one rail of 1.62 to 1.98 V over -40 to 125 C. The band pins choose one of four MIM capacitor settings, VC tunes within the band, EN wakes the ring from a held state, and READY rises with the first whole pulse at CLK.
 
-All figures on this page are schematic figures, with estimated wire loads and junction areas, from `signoff run signoff/tileclock.toml` (run RUN_DATE). No part of the macro is drawn yet.
+All figures on this page are schematic figures, with estimated wire loads and junction areas, from `signoff run signoff/tileclock.toml` (the clean-clone CI run of this version, whose log gives 52 CPU minutes for the whole configuration). No part of the macro is drawn yet.
 
 ## Ports
 
@@ -34,11 +34,33 @@ When EN rises, ring_en rises with it, the footer of the ring turns on and a MIM 
 | EN falls in a low phase | READY clears at once; one more whole pulse passes, then ring_en falls and the ring stops with clk_int low |
 | EN rises again before the ring stops | the count starts from zero |
 
-With EN low the footer, the D2S tail and the clock gate are off, the D2S output is parked low, and the supply current of the analog blocks is below a microamp.
+With EN low the footer, the D2S tail and the clock gate are off, the D2S output is parked low, and the supply current of the analog blocks is below a microamp. In sleep the stage nodes float up to about VDD, since the diode loads carry no current, so a wake moves them down to the running common mode and pulls VC down through the varactors for about 15 ns.
+
+The kit latches of the sequencer power up in any state. With EN low the macro reaches its held state within a few nanoseconds of the supply, and can give one CLK pulse while it does.
 
 ## Characteristics
 
-CHAR_TABLE
+Each figure is the value at tt and the worst over the five corners (tt; ss_cold and ss_hot at 1.62 V, -40 and 125 C; ff_cold and ff_hot at 1.98 V, -40 and 125 C), with the bench that measures it.
+
+| Parameter | Bench | Limit | tt | Worst (corner) |
+|---|---|---|---|---|
+| CLK frequency after READY, VC set for 256 MHz | macro | 253.44 to 258.56 MHz | 256.25 MHz | 184.28 MHz (ss_cold) |
+| lowest frequency in the chosen band | trim | at most 218 MHz | 161.52 MHz (band 0) | 216.15 MHz (ff_hot, band 3) |
+| highest frequency in the chosen band | trim | at least 294 MHz | 420.96 MHz (band 0) | 184.36 MHz (ss_cold, band 0) |
+| EN rise to period within 2% | macro | at most 40 ns | 23.44 ns | 40.60 ns (ss_cold, VC 1.4 V) |
+| EN rise to READY | macro | at most 150 ns | 67.29 ns | 102.75 ns (ss_cold) |
+| runt pulses on CLK | macro | 0 | 0 | 0 |
+| analog supply current, EN low | sleep | at most 2 uA | 0.110 uA | 0.215 uA (ff_hot) |
+| CLK duty cycle into 0.5 pF at 218, 256 and 294 MHz | duty | 42 to 58% | 49.42% | 46.54% (ss_cold) |
+| CLK duty cycle, 20 mismatch samples at tt | duty | 42 to 58% | | 48.05 to 51.72% |
+| supply power at 256 MHz, CLK into 0.5 pF | macro | at most 4.5 mW | 1.91 mW | |
+| phase noise at 1 MHz, estimated from .noise | noise | at most -100 dBc/Hz | -105.39 dBc/Hz | |
+| start-up from a supply ramp, noise alone, band 3 at VC 1.4 V | startup | at most 100 ns | 31.09 ns | 212.75 ns (ss_cold) |
+| frequency change over 1.62 to 1.98 V, band 1 at VC 0.8 V | supply | at most 10% (stretch) | 65.4% | 76.4% (ss_cold) |
+
+At ss_cold no band reaches 218 to 294 MHz, so the frequency, duty and settling figures there are taken at VC 0.2 V (the fastest setting) or at the end of VC named in the table. The sleep figure excludes the sequencer, whose kit cells draw 0.04 uA at ff_hot in the same run. The chosen band is 0 at tt, ss_cold and ss_hot, 2 at ff_cold and 3 at ff_hot.
+
+The phase-noise figure is an estimate, not a periodic noise analysis. The integrated differential output noise of one cell at its balanced point with VC at 0.8 V (1.61 mV rms from 10 kHz to 100 GHz at tt) is divided by the crossing slope of the running ring (3.12 V/ns at 262.6 MHz), which gives 0.52 ps for each of the six transitions of a period, and L(df) = 10 log10(6 sigma^2 f0^3 / df^2).
 
 ## Curves
 

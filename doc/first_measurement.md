@@ -68,3 +68,5 @@ The margin is that of the covering band at its nearer edge, min(f(VC 0.2)/294 - 
 Band 0 tunes by 2.52 at tt (2.48 ss_cold, 2.44 ss_hot, 2.50 ff_cold, 2.23 ff_hot), taken as f(VC 0.2)/f(VC 1.4). The band-0 and band-1 frequencies at VC 0.2 V give the node capacitance in units of C_u, and the tiling rule C_u <= (218 C_max - 294 C_min)/446 then allows 1.34 C_u at tt, 1.12 at ss_cold, 1.08 at ss_hot, 1.65 at ff_cold and 1.28 at ff_hot. The unit capacitor (4.75 um square, 48 fF) was taken from the ss_hot limit of the previous sizing (0.99 of a 50 fF unit) with 3% margin, and it now meets the rule with at least 5% margin at every corner.
 
 No band covers ss_cold, because the corner spread from ss_cold to ff_hot (4.3) exceeds what four bands with this R0 can span (doc/failures/ss-cold-band-coverage.md).
+
+The table was taken with the off band plates held at VDD. They are now held at their own stage node (doc/failures/band-plate-holder-wake.md), which moves the frequencies by about 1%. The band table of the trim bench in each signoff run gives the present figures.
