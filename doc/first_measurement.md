@@ -23,7 +23,7 @@ benches/cellop.sp ties each input to the opposite output, so the cell rests at i
 | VDD - Vth,n - abs(Vth,p) (V) | -0.071 | 0.408 | 0.020 | 0.487 | 1.059 |
 | Cell current (uA) | 9.4 | 187.8 | 5.0 | 76.4 | 232.3 |
 
-At ss_cold the first cut has a negative threshold sum margin (-0.071 V). Both the main pair and the diode load sit below threshold, and the cell draws 9.4 uA against 188 uA at tt. This is the open risk of the plan, and it decides three sizes. The main pair uses l 0.25, whose threshold at ss_cold is about 50 mV below that of l 0.15. The PMOS loads use fingers near 1 um wide, the pfet bin with the lowest abs(Vth) (0.85 V at ss_cold against 0.91 V for a 4 um finger). The footer drop is kept under 25 mV at ss_cold. The sized cell then has 0.020 V of margin and still runs in weak inversion at ss_cold, so the ring there reaches only 0.43 of its tt frequency (see the frequency table below). At ff_hot the same stack puts the common mode at 1.035 V.
+At ss_cold the first cut has a negative threshold sum margin (-0.071 V). Both the main pair and the diode load sit below threshold, and the cell draws 9.4 uA against 188 uA at tt. This is the headroom risk of the stack, and it decides three sizes. The main pair uses l 0.25, whose threshold at ss_cold is about 50 mV below that of l 0.15. The PMOS loads use fingers near 1 um wide, the pfet bin with the lowest abs(Vth) (0.85 V at ss_cold against 0.91 V for a 4 um finger). The footer drop is kept under 25 mV at ss_cold. The sized cell then has 0.020 V of margin and still runs in weak inversion at ss_cold, so the ring there reaches only 0.43 of its tt frequency (see the frequency table below). At ff_hot the same stack puts the common mode at 1.035 V.
 
 ## Varactor C-V
 

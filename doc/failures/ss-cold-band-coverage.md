@@ -14,7 +14,7 @@ Longer main devices (l 0.5) lower the nfet threshold by a further 40 mV but add 
 
 ## Open
 
-The speed is centred so that ss_hot and ff_hot are both covered, which puts 256 MHz at tt in band 0 near VC 0.8 V rather than in a middle band. Closing ss_cold needs a change to the plan, for example a cell whose stack does not hold a PMOS diode over an NMOS input at 1.62 V, or a larger band chain (more than four codes).
+The speed is centred so that ss_hot and ff_hot are both covered, which puts 256 MHz at tt in band 0 near VC 0.8 V rather than in a middle band. Closing ss_cold needs another circuit, for example a cell whose stack does not hold a PMOS diode over an NMOS input at 1.62 V, or a larger band chain (more than four codes).
 
 ## Runs
 
