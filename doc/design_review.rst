@@ -51,7 +51,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The CPU estimate of CI was low.
      - serious
      - Budgets are per bench in CPU minutes, with a whole-CI ceiling of 150 CPU minutes.
-     - The CI log, which gives the CPU time of each bench after each signoff run (scripts/bench_times.tcl). The whole models configuration took about 62 CPU minutes in its last run, 23 of them in the duty bench with its 20 samples.
+     - The CI log, which gives the CPU time of each bench after each signoff run (scripts/bench_times.tcl). The whole models configuration took 49 CPU minutes (6 min 45 s on 8 cores) in the clean-clone CI run of this version, 18.5 of them in the duty bench with its 20 samples.
    * - R9
      - The flow timed the wrong Liberty corners.
      - minor

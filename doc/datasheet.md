@@ -2,7 +2,7 @@
 
 tileclock is a power-gated, voltage-controlled ring oscillator macro on SKY130 that gives a digital PWM its 256 MHz counter clock. It runs from one rail of 1.62 to 1.98 V over -40 to 125 C. The band pins choose one of four MIM capacitor settings, VC tunes within the band, EN wakes the ring from a held state, and READY rises with the first whole pulse at CLK.
 
-All figures on this page are schematic figures, with estimated wire loads and junction areas, from `signoff run signoff/tileclock.toml` (the clean-clone CI run of this version, whose log gives 52 CPU minutes for the whole configuration). No part of the macro is drawn yet.
+All figures on this page are schematic figures, with estimated wire loads and junction areas, from `signoff run signoff/tileclock.toml` (the clean-clone CI run of this version, whose log gives 49 CPU minutes for the whole configuration). No part of the macro is drawn yet.
 
 ## Ports
 
