@@ -95,40 +95,48 @@ proc spice::include {path} {
 
 # the kit's standard cells that a deck and its included files instantiate, copied from the kit's netlist
 proc spice::kit_cells {body path} {
-    variable kit_library
     set text $body
     foreach {line file} [regexp -all -inline -line {^\.include\s+(\S+)} $body] {
         set chan [open $file]
         append text \n [read $chan]
         close $chan
     }
-    set wanted [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $text]]
-
-    set chan [open [file join [spice::env PDK_ROOT] $kit_library]]
-    set library [split [read $chan] \n]
-    close $chan
-    set copy 0
-    set found {}
+    set library [spice::kit_library]
     set out [open $path w]
     puts $out "* copied from the kit's sky130_fd_sc_hd netlist"
-    foreach line $library {
-        if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
-            set copy [expr {$cell in $wanted}]
-            if {$copy} {
-                lappend found $cell
-            }
-        }
-        if {$copy} {
-            puts $out $line
-            if {[regexp {^\.ends} $line]} {
-                set copy 0
-            }
-        }
-    }
-    close $out
-    foreach cell $wanted {
-        if {$cell ni $found} {
+    foreach cell [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} $text]] {
+        if {![dict exists $library $cell]} {
+            close $out
             error "spice: the kit has no cell $cell"
         }
+        puts $out [dict get $library $cell]
     }
+    close $out
+}
+
+# every subcircuit of the kit's cell netlist by name, read once a process
+proc spice::kit_library {} {
+    variable kit_library
+    variable kit_cells
+    if {[info exists kit_cells]} {
+        return $kit_cells
+    }
+    set chan [open [file join [spice::env PDK_ROOT] $kit_library]]
+    set lines [split [read $chan] \n]
+    close $chan
+    set kit_cells [dict create]
+    set cell ""
+    foreach line $lines {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
+            set subckt {}
+        }
+        if {$cell ne ""} {
+            lappend subckt $line
+            if {[regexp {^\.ends} $line]} {
+                dict set kit_cells $cell [join $subckt \n]
+                set cell ""
+            }
+        }
+    }
+    return $kit_cells
 }

@@ -40,11 +40,12 @@ proc trim::sweep {name points} {
     set again {}
     set again_stops {}
     set where {}
-    foreach point $points outcome $result position [trim::range [llength $points]] {
+    for {set i 0} {$i < [llength $points]} {incr i} {
+        set outcome [lindex $result $i]
         if {[dict exists $outcome estimate_mhz]} {
-            lappend again $point
+            lappend again [lindex $points $i]
             lappend again_stops [expr {min(800e-9, $measure_from + 12e-6 / [dict get $outcome estimate_mhz])}]
-            lappend where $position
+            lappend where $i
         }
     }
     if {[llength $again] > 0} {
@@ -60,14 +61,6 @@ proc trim::sweep {name points} {
         }
     }
     return $result
-}
-
-proc trim::range {count} {
-    set list {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend list $i
-    }
-    return $list
 }
 
 # one ngspice run for a list of wakes, each with its own stop time
@@ -98,12 +91,7 @@ proc trim::wakes {name points stops} {
         set time [dict get $wave time]
         set clk [dict get $wave v(clk)]
         set rises [measure::crossings $time $clk $threshold rise]
-        set late 0
-        foreach t $rises {
-            if {$t > $measure_from} {
-                incr late
-            }
-        }
+        set late [llength [measure::rises_after $time $clk $threshold $measure_from]]
         if {$late < 4 || [llength $rises] < 10} {
             # too few periods for the frequency and the settling: estimate from what is there
             if {[llength $rises] >= 2} {
