@@ -321,7 +321,7 @@ proc measure::vc_for_frequency {vcs freqs target} {
     }
 }
 
-# band with the most margin at its nearer edge; ties go to the lower band
+# band with the most relative margin at its nearer edge; ties go to the lower band
 proc measure::choose_band {table fmin fmax} {
     if {[dict size $table] == 0} {
         measure::fail "choose_band on an empty table"
@@ -335,11 +335,13 @@ proc measure::choose_band {table fmin fmax} {
         set f_low [tcl::mathfunc::min {*}$ends]
         set f_high [tcl::mathfunc::max {*}$ends]
         set margin [expr {min($fmin - $f_low, $f_high - $fmax)}]
-        if {$best eq "" || $margin > [dict get $best margin_mhz]} {
-            set best [dict create band $band f_low_mhz $f_low f_high_mhz $f_high margin_mhz $margin]
+        set margin_pct [expr {100.0 * min(1.0 - double($f_low) / $fmin, double($f_high) / $fmax - 1.0)}]
+        if {$best eq "" || $margin_pct > [dict get $best margin_pct]} {
+            set best [dict create band $band f_low_mhz $f_low f_high_mhz $f_high margin_mhz $margin \
+                margin_pct $margin_pct]
         }
     }
-    dict set best covered [expr {[dict get $best margin_mhz] >= 0 ? 1 : 0}]
+    dict set best covered [expr {[dict get $best margin_pct] >= 0 ? 1 : 0}]
     return $best
 }
 

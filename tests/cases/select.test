@@ -57,21 +57,27 @@ test vc-outside {a target beyond the curve is an error} -body {
 
 proc band_result {choice} {
     dict with choice {
-        return [list $band $f_low_mhz $f_high_mhz $margin_mhz $covered]
+        return [list $band $f_low_mhz $f_high_mhz $margin_mhz [format %.3f $margin_pct] $covered]
     }
 }
 
 test band-covering {the band with most margin at its nearer edge} -body {
     band_result [measure::choose_band {0 {320 450} 1 {270 380} 2 {210 300} 3 {180 250}} 218 294]
-} -result {2 210 300 6 1}
+} -result {2 210 300 6 2.041 1}
 
 test band-reversed-ends {either end may be the higher frequency} -body {
     band_result [measure::choose_band {0 {450 320} 1 {380 270} 2 {300 210} 3 {250 180}} 218 294]
-} -result {2 210 300 6 1}
+} -result {2 210 300 6 2.041 1}
 
 test band-none {no band covers, the nearest is still chosen} -body {
     band_result [measure::choose_band {0 {230 320} 1 {200 290}} 218 294]
-} -result {1 200 290 -4 0}
+} -result {1 200 290 -4 -1.361 0}
+
+# 7 MHz against 6.5 MHz, but 2.38% against 2.98% of the nearer edge
+test band-relative {the margin is taken relative to the edge, not in MHz} -body {
+    list [dict get [measure::choose_band {0 {200 301} 1 {211.5 304}} 218 294] band] \
+        [dict get [measure::choose_band {1 {211.5 304} 0 {200 301}} 218 294] band]
+} -result {1 1}
 
 test band-tie {a tie goes to the lower band} -body {
     dict get [measure::choose_band {1 {208 302} 0 {210 302}} 218 294] band
