@@ -17,7 +17,7 @@ build/seq/tileclock_seq.spice: build/seq/tileclock_seq.v scripts/netlist_spice.t
 	tclsh scripts/netlist_spice.tcl $< $(KIT_SPICE) $@ rtl/tileclock_seq.sv
 
 # the whole macro at typical
-macro: seq
+macro: seq pex
 	signoff sim signoff/tileclock.toml macro --corner tt
 
 test:
@@ -46,3 +46,43 @@ BENCH ?= ring
 CORNER ?= tt
 block: seq
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH)_$(CORNER)
+
+# the drawn ring core: its layout, and Magic's netlist completed with the well junctions
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RING_SCHEMATIC := ip/tileclock_ring.spice ip/tileclock_cell.spice ip/tileclock_band.spice ip/tileclock_bias.spice
+.PHONY: layout pex layout_png
+all: layout pex
+check: pex
+
+layout: build/layout/tileclock_ring.gds
+
+# Magic returns 0 after a script error, so the well table, written last, tells whether the script ran through.
+build/layout/tileclock_ring.gds: layout/tileclock_ring.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/tileclock_ring.wells
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tileclock_ring.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q "^Error" build/layout/magic.log || ! test -s build/layout/tileclock_ring.wells; then cat build/layout/magic.log; exit 1; fi
+
+pex: build/pex/tileclock_ring.spice
+
+build/pex/tileclock_ring.spice: build/layout/tileclock_ring.gds scripts/ring_wells.tcl signoff/tileclock_ring.toml $(RING_SCHEMATIC)
+	signoff extract signoff/tileclock_ring.toml tileclock_ring -D completed=
+	tclsh scripts/ring_wells.tcl build/extracted/tileclock_ring.spice build/layout/tileclock_ring.wells $@
+
+# the layout plot in doc/plots; needs the klayout module
+layout_png: build/layout/tileclock_ring.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/ring_layout.png
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges, and the
+# trim search over 20 mismatch samples; the tables are in build/crossings/*/spec and build/mismatch/spec
+CROSSINGS := ff_hot_1v62,ss_cold_1v98,ss_cold_rc_low,ff_cold_rc_high
+.PHONY: crossings mismatch
+crossings: seq pex
+	status=0; \
+	signoff sim benches/crossings.toml trim d2s buf en_fall duty sleep wellbias --corner $(CROSSINGS) -j 2 --out build/crossings/ranges || status=1; \
+	signoff sim benches/crossings.toml d2s buf duty --corner sf,fs -j 2 --out build/crossings/skewed || status=1; \
+	signoff sim benches/crossings.toml macro --corner ff_cold_vc_0v2,ff_cold_vc_1v4 -j 2 --out build/crossings/band_ends || status=1; \
+	exit $$status
+
+mismatch: seq pex
+	signoff sim benches/mismatch.toml trim --corner tt --samples 20 -j 2 --out build/mismatch

@@ -1,9 +1,9 @@
 .subckt tileclock_band OUTP OUTN BAND0 BAND1 VDD VSS
 
 * unit capacitors
-* 4.75: c_u from the tiling rule at ss_hot with 3% margin
-xcup OUTP BOTUP sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
-xcun OUTN BOTUN sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75
+* 5.2: about 57 fF, centres band 3 on 218 to 294 MHz at ff_hot, the fastest corner
+xcup OUTP BOTUP sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xcun OUTN BOTUN sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 * 1.5: ron far below 1/(omega c_u), small drain junction left on an off plate
 xsup BOTUP BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsun BOTUN BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -14,23 +14,13 @@ xhup BOTUP BAND0 OUTP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218
 xhun BOTUN BAND0 OUTN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * double capacitors
-* 6.78: twice the unit area
-xcdp OUTP BOTDP sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78
-xcdn OUTN BOTDN sky130_fd_pr__cap_mim_m3_1 w=6.78 l=6.78
+* 7.35: twice the unit area
+xcdp OUTP BOTDP sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcdn OUTN BOTDN sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
 * 3: twice the unit switch
 xsdp BOTDP BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsdn BOTDN BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * l 4: as the unit holder
 xhdp BOTDP BAND1 OUTP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhdn BOTDN BAND1 OUTN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wiring
-cwoutp OUTP VSS 2f
-cwoutn OUTN VSS 2f
-cwbotup BOTUP VSS 1f
-cwbotun BOTUN VSS 1f
-cwbotdp BOTDP VSS 1f
-cwbotdn BOTDN VSS 1f
-cwband0 BAND0 VSS 2f
-cwband1 BAND1 VSS 2f
 .ends

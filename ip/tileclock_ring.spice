@@ -2,14 +2,19 @@
 
 * stages
 * one crossing at stage 1, and each auxiliary input takes the stage two back with the sign that the stage between gives it, so it leads the main path (the reversed sign halves the frequency)
-xstage1 S3N S3P S2N S2P S1P S1N VC FOOT VDD VSS tileclock_cell
-xstage2 S1P S1N S3N S3P S2P S2N VC FOOT VDD VSS tileclock_cell
-xstage3 S2P S2N S1P S1N S3P S3N VC FOOT VDD VSS tileclock_cell
+xstage1 S3N S3P S2N S2P S1P S1N VC FOOT vnw vpw VDD VSS tileclock_cell
+xstage2 S1P S1N S3N S3P S2P S2N VC FOOT vnw vpw VDD VSS tileclock_cell
+xstage3 S2P S2N S1P S1N S3P S3N VC FOOT vnw vpw VDD VSS tileclock_cell
 
 * band banks
 xband1 S1P S1N BAND0 BAND1 VDD VSS tileclock_band
 xband2 S2P S2N BAND0 BAND1 VDD VSS tileclock_band
 xband3 S3P S3N BAND0 BAND1 VDD VSS tileclock_band
+
+* well bias
+* the deep n-well under vpw sits on vdd, so its junctions stay reversed and load neither generator output;
+* the generator's sense input is the p-well itself
+xbias vnw vpw vpw VDD VSS tileclock_bias
 
 * footer
 * w 15: under 80 mV drop at ff_hot, and the core leaks about 10 nA in sleep at ff_hot
@@ -25,17 +30,4 @@ xd2sn1p VSS S1P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xd2sn1n VSS S1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2sn2p VSS S2P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2sn2n VSS S2N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wiring
-cws1p S1P VSS 4f
-cws1n S1N VSS 4f
-cws2p S2P VSS 4f
-cws2n S2N VSS 4f
-cws3p S3P VSS 4f
-cws3n S3N VSS 4f
-cwfoot FOOT VSS 6f
-cwvc VC VSS 8f
-cwen RING_EN VSS 3f
-cwband0 BAND0 VSS 6f
-cwband1 BAND1 VSS 6f
 .ends
