@@ -10,8 +10,11 @@ rcontrol vcsrc vc 10k
 venable ensrc 0 {vdd}
 renable ensrc en 1k
 
+* wells from the generator of the ring
+xbias vnw vpw vpw vdd 0 tileclock_bias
+
 * inputs tied to the opposite outputs, so the cell rests at its balanced point
-xcell outn outp outn outp outp outn vc foot vdd 0 tileclock_cell
+xcell outn outp outn outp outp outn vc foot vnw vpw vdd 0 tileclock_cell
 
 * one third of the ring footer
 xfooter foot en 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -38,7 +41,10 @@ let aux_ua = 1e6*abs(@m.xcell.xm10.msky130_fd_pr__pfet_01v8[id])
 let cross_ua = 1e6*abs(@m.xcell.xm8.msky130_fd_pr__pfet_01v8[id])
 let headroom = vdd - load_vth - main_vth
 let cell_ua = -1e6*i(vsupply)
+let vnw_bias = vdd - v(vnw)
+let vpw_bias = v(vpw)
 print vcm vfoot main_vgs main_vds main_vth main_vdsat main_overdrive main_ua
 print load_vsg load_vth load_vdsat load_overdrive load_ua aux_ua cross_ua headroom cell_ua
+print vnw_bias vpw_bias
 .endc
 .end

@@ -6,43 +6,99 @@ source [file join $root scripts trim.tcl]
 set vdd [spice::vdd]
 set threshold [expr {$vdd / 2.0}]
 set en_rise 20e-9
-set stop 215e-9
+set record 195e-9
+set ramp 20e-9
 
-# band and VC for 256 MHz
+# band and VC for 256 MHz, or the VC that a corner sets (params vc) to run at one end of the band
 set choice [trim::search]
 set band [dict get $choice band]
-set vc [lindex [trim::vc_for $choice 256.0] 0]
+set fixed_vc [expr {[info exists env(SIGNOFF_VC)] && $env(SIGNOFF_VC) ne ""}]
+if {$fixed_vc} {
+    set vc $env(SIGNOFF_VC)
+} else {
+    set vc [lindex [trim::vc_for $choice 256.0] 0]
+}
 
-namespace eval macro {}
+namespace eval macro {
+    variable supply_starts {0.0 0.6 0.9}
+    variable supply_start 0.0
+}
 
-# the whole macro, sequencer included as kit cells; EN through 1 kOhm
-proc macro::circuit {band vc enable} {
+# the latch that passes the gate enable to the clock gate (dlxtp, no reset)
+proc macro::gate_latch {} {
+    set chan [open [file join $::root build/seq/tileclock_seq.spice]]
+    set text [read $chan]
+    close $chan
+    if {![regexp -line {^(x\S+)\s.*\sgate_high\s+sky130_fd_sc_hd__dlxtp_1\s*$} $text -> latch]} {
+        error "macro: the sequencer netlist has no dlxtp latch driving gate_high"
+    }
+    return xtop.xseq.$latch
+}
+
+# The whole macro, sequencer included as kit cells, EN through 1 kOhm. It starts either held or
+# from a supply ramp.
+#
+# held: EN has been low for long. The macro has two operating points with EN low, the held one and
+# the ring's balanced point with clk_int high, which keeps ring_en = EN | clk_int | copy high and
+# which a simulation without noise does not leave. A .nodeset of every node at its value at the end
+# of the power-up picks the held one; a few nodes alone were not enough at ff_cold, where the
+# operating point fell back to gmin stepping and found the balanced point.
+#
+# power_up: VDD and the band pins ramp in 20 ns with EN low. The gate latch and its copy have no
+# reset, and the bench starts them at 1, so that the ring runs one cycle in sleep and has to clear
+# itself. No operating point holds the gate latch at 1 (the D2S output is high at the ring's balanced
+# point, which opens the latch), so a .nodeset cannot reach this state. The ramp alone leaves the
+# latch at 0 at the ff corners, so a current of up to 200 nA flows into its storage node, standing
+# for the mismatch that decides a latch's power-up state; it is zero once VDD is up. The ramp starts
+# from 0 V, or from 0.6 or 0.9 V where ngspice finds no operating point at zero supply (the well bias
+# generator at the ss corners). Those operating points did not converge with the current in place,
+# so from there it rises from zero over the first half of the ramp, and the cycle may already be
+# under way at the operating point.
+proc macro::circuit {band vc enable start} {
+    global ramp
     set vdd [spice::vdd]
-    return [join [list \
-        [spice::include ip/tileclock_ring.spice] \
+    set latch [macro::gate_latch]
+    set band0 [expr {($band & 1) ? $vdd : 0}]
+    set band1 [expr {($band & 2) ? $vdd : 0}]
+    set lines [list \
         [spice::include ip/tileclock_analog.spice] \
         [spice::include build/seq/tileclock_seq.spice] \
         [spice::include ip/tileclock.spice] \
-        "Vsupply vsupply 0 $vdd" \
         "Rsupply vsupply vdd 1" \
         "Vvc vc_source 0 $vc" \
         "Rvc vc_source vc 10k" \
-        "Vband0 band0_source 0 [expr {($band & 1) ? $vdd : 0}]" \
         "Rband0 band0_source band0 1k" \
-        "Vband1 band1_source 0 [expr {($band & 2) ? $vdd : 0}]" \
         "Rband1 band1_source band1 1k" \
         "Ven en_source 0 pwl($enable)" \
         "Ren en_source en 1k" \
         "Xtop vdd 0 vc band1 band0 en clk ready tileclock" \
         "Cclk clk 0 0.5p" \
-        "Cready ready 0 50f" \
-        "* EN has been low for long: the ring is held, clk_int low and the clock gate closed." \
-        "* Without the initial values the operating point is the ring's balanced point with clk_int high," \
-        "* from which a simulation without noise takes tens of nanoseconds to leave." \
-        ".ic v(xtop.clk_int)=0 v(xtop.xseq.gate_high)=0"] \n]
+        "Cready ready 0 50f"]
+    switch $start {
+        held {
+            variable state
+            lappend lines "Vsupply vsupply 0 $vdd" "Vband0 band0_source 0 $band0" "Vband1 band1_source 0 $band1"
+            for {set i 0} {$i < [llength $state]} {incr i 20} {
+                lappend lines ".nodeset [join [lrange $state $i [expr {$i + 19}]]]"
+            }
+        }
+        power_up {
+            variable supply_start
+            set start $supply_start
+            lappend lines "Vsupply vsupply 0 pwl(0 $start $ramp $vdd)" \
+                "Vband0 band0_source 0 pwl(0 [expr {$band0 * $start / $vdd}] $ramp $band0)" \
+                "Vband1 band1_source 0 pwl(0 [expr {$band1 * $start / $vdd}] $ramp $band1)"
+            set seed [expr {$start == 0.0 ? "200n" : 0}]
+            lappend lines "Iseed 0 $latch.a_560_47# pwl(0 $seed [expr {$ramp / 2.0}] 200n $ramp 200n [expr {$ramp + 100e-12}] 0)"
+        }
+        default {
+            error "macro: unknown start $start"
+        }
+    }
+    return [join $lines \n]
 }
 
-# EN as PWL points: rises at en_rise, falls (50% point) at fall when given
+# EN as PWL points: rises at rise, falls (50% point) at fall when given
 proc macro::enable {vdd rise {fall {}}} {
     set points [list 0 0 [expr {$rise - 50e-12}] 0 [expr {$rise + 50e-12}] $vdd]
     if {$fall ne ""} {
@@ -61,8 +117,7 @@ proc macro::waves {name} {
     return $wave
 }
 
-# runts and glitches on CLK from the EN rise on; the kit latches power up in any state,
-# so the held state is reached only after the first few nanoseconds with EN low
+# runts and glitches on CLK after time from
 proc macro::runts {wave period vdd from} {
     set time {}
     set clk {}
@@ -89,21 +144,88 @@ proc macro::held {wave at vdd} {
     error "macro: no sample at [expr {$at * 1e9}] ns"
 }
 
-# wake with EN held high; VC is corrected on the macro itself while CLK is off 256 MHz by more than 0.3%
-proc macro::wake {band vc} {
-    variable en_rise
-    variable stop
+# EN held low over the power-up; a second transient saves every node at the end
+proc macro::power_deck {band vc stop} {
+    set body [macro::circuit $band $vc "0 0 1 0" power_up]
+    append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave clk ready xtop.clk_int xtop.ring_en\n"
+    append body "tran 25p $stop 0 25p\nwrdata macro_power.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready)\ndestroy all\n"
+    append body "save all\ntran 25p $stop [expr {$stop - 1e-9}] 100p\nwrdata macro_state.txt all\n.endc"
+    return $body
+}
+
+# Power-up with EN low. The gate latch at 1 raises ring_en through its copy, the ring runs, the first
+# clk_int rise clears the latch, and ring_en falls with clk_int. Returns the time after which
+# ring_en, clk_int and CLK stayed below 10% of VDD, and the CLK pulses after the ramp.
+proc macro::power_up {band vc} {
+    global ramp
+    variable supply_starts
+    variable supply_start
+    set vdd [spice::vdd]
+    foreach stop {80e-9 500e-9} {
+        while {[catch {spice::run macro_power [macro::power_deck $band $vc $stop]} message]} {
+            set next [lsearch -exact $supply_starts $supply_start]
+            if {$next < 0 || $next == [llength $supply_starts] - 1} {
+                error $message
+            }
+            set supply_start [lindex $supply_starts [expr {$next + 1}]]
+            spice::note "power-up: no operating point ($message), the ramp starts from $supply_start V"
+        }
+        set wave [macro::waves macro_power.txt]
+        set time [dict get $wave time]
+        if {[llength [measure::crossings $time [dict get $wave v(xtop.ring_en)] [expr {$vdd / 2.0}] rise]] == 0} {
+            error "macro: ring_en did not rise after power-up, so the gate latch did not start at 1"
+        }
+        set last 0.0
+        foreach key {v(xtop.ring_en) v(xtop.clk_int) v(clk)} {
+            set end [measure::last_above $time [dict get $wave $key] [expr {0.1 * $vdd}]]
+            if {$end ne ""} {
+                set last [expr {max($last, $end)}]
+            }
+        }
+        if {$stop - $last >= 20e-9} {
+            set clk {}
+            set after {}
+            foreach t $time k [dict get $wave v(clk)] {
+                if {$t >= $ramp} {
+                    lappend after $t
+                    lappend clk $k
+                }
+            }
+            variable state [macro::state macro_state.txt]
+            return [dict create held $last pulses [measure::pulses $after $clk [expr {$vdd / 2.0}]]]
+        }
+        spice::note [format "power-up: ring_en, clk_int or CLK still high at %.1f ns" [expr {$last * 1e9}]]
+    }
+    error "macro: the ring still runs [expr {$stop * 1e9}] ns after power-up with EN low"
+}
+
+# .nodeset settings of every node at the last sample of a wrdata file; device-internal nodes and currents are left out
+proc macro::state {name} {
+    set settings {}
+    dict for {node value} [measure::last_row [measure::read_wrdata [spice::data $name]]] {
+        if {![string match m.* $node] && ![string match *#branch $node]} {
+            lappend settings "v($node)=$value"
+        }
+    }
+    if {[llength $settings] < 100} {
+        error "macro: $name holds [llength $settings] node voltages"
+    }
+    return $settings
+}
+
+# one wake from EN; returns the waves with the READY time and the CLK frequency after READY
+proc macro::wake {name band vc start rise stop} {
     set vdd [spice::vdd]
     set threshold [expr {$vdd / 2.0}]
-    set body [macro::circuit $band $vc [macro::enable $vdd $en_rise]]
+    set body [macro::circuit $band $vc [macro::enable $vdd $rise] $start]
     append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave clk ready xtop.clk_int xtop.ring_en vsupply#branch\n"
-    append body "tran 25p $stop 0 25p\nwrdata macro_wake.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready) i(vsupply)\n.endc"
-    spice::run macro_wake $body
-    set wave [macro::waves macro_wake.txt]
+    append body "tran 25p $stop 0 25p\nwrdata $name.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready) i(vsupply)\n.endc"
+    spice::run $name $body
+    set wave [macro::waves $name.txt]
     set time [dict get $wave time]
     set ready_edges [measure::crossings $time [dict get $wave v(ready)] $threshold rise]
     if {[llength $ready_edges] == 0} {
-        error "macro: READY did not rise within [expr {$stop * 1e9}] ns"
+        error "macro: READY did not rise within [expr {($stop - $rise) * 1e9}] ns of EN"
     }
     set t_ready [lindex $ready_edges 0]
     dict set wave t_ready $t_ready
@@ -111,16 +233,36 @@ proc macro::wake {band vc} {
     return $wave
 }
 
-set macro::en_rise $en_rise
-set macro::stop $stop
-lassign $trim::curve curve_vcs curve_freqs
+# Power-up with the gate latch at 1, then a wake 20 ns after the ring has stopped. The wells are
+# still settling then, so this wake gives READY and runts but no frequency or settling figure.
+set power [macro::power_up $band $vc]
+set power_rise [expr {1e-9 * ceil(1e9 * ([dict get $power held] + 20e-9))}]
+set power_wave [macro::wake macro_power_wake $band $vc power_up $power_rise [expr {$power_rise + $record}]]
+macro::held $power_wave [expr {$power_rise - 0.1e-9}] $vdd
+set power_period [expr {1e-6 / [dict get $power_wave f_out]}]
+set power_ready [expr {([dict get $power_wave t_ready] - $power_rise) * 1e9}]
+set runts [macro::runts $power_wave $power_period $vdd $ramp]
+set widths [lmap pulse [dict get $power pulses] {format %.2f [expr {[lindex $pulse 1] * 1e9}]}]
+if {[catch {measure::settle_ns [dict get $power_wave time] [dict get $power_wave v(xtop.clk_int)] $threshold $power_rise} power_settle]} {
+    set power_settle "not settled"
+} else {
+    set power_settle [format "settled in %.2f ns" $power_settle]
+}
+spice::note [format "power-up: the ring ran with EN low until %.2f ns, CLK pulses after the ramp %s" \
+    [expr {[dict get $power held] * 1e9}] [expr {[llength $widths] ? "[join $widths {, }] ns wide" : "none"}]]
+spice::note [format "wake at %.0f ns from the start of the ramp: READY %.2f ns, CLK %.3f MHz, %d runts from the end of the ramp, %s" \
+    [expr {$power_rise * 1e9}] $power_ready [dict get $power_wave f_out] $runts $power_settle]
+
+# wake from the held state; VC is corrected on the macro itself while CLK is off 256 MHz by more than 0.3%
+set stop [expr {$en_rise + $record}]
 for {set attempt 0} {1} {incr attempt} {
-    set wave [macro::wake $band $vc]
+    set wave [macro::wake macro_wake $band $vc held $en_rise $stop]
     set f_out [dict get $wave f_out]
     spice::note [format "wake at band %d, VC %.4f V: CLK %.3f MHz" $band $vc $f_out]
-    if {abs($f_out - 256.0) <= 0.768 || $attempt == 2} {
+    if {$fixed_vc || abs($f_out - 256.0) <= 0.768 || $attempt == 2} {
         break
     }
+    lassign $trim::curve curve_vcs curve_freqs
     set next [expr {min(1.4, max(0.2, $vc + (256.0 - $f_out) / [trim::slope $curve_vcs $curve_freqs $vc]))}]
     if {$next == $vc} {
         spice::note "VC is at the end of its range, 256 MHz is out of reach in band $band"
@@ -146,9 +288,11 @@ foreach t $clk_rises {
 set current [lmap i [dict get $wave i(vsupply)] {expr {-$i}}]
 set supply_mw [expr {1e3 * $vdd * [measure::mean_between $time $current [lindex $window 0] [lindex $window end]]}]
 macro::held $wave [expr {$en_rise - 0.1e-9}] $vdd
-set runts [macro::runts $wave $period $vdd $en_rise]
+set count [macro::runts $wave $period $vdd $en_rise]
+incr runts $count
 spice::note [format "wake at band %d, VC %.4f V: READY %.2f ns, CLK %.3f MHz, %.3f mW, %d runts, settled in %.2f ns" \
-    $band $vc $ready_ns $f_out $supply_mw $runts $settle_256]
+    $band $vc $ready_ns $f_out $supply_mw $count $settle_256]
+set ready_ns [measure::worst max [list $ready_ns $power_ready]]
 
 # EN falling across one period of clk_int, and 0.3 ns ahead of a rising edge
 set int_rises [measure::crossings $time $clk_int $threshold rise]
@@ -167,7 +311,7 @@ for {set k 0} {$k < 8} {incr k} {
     lappend offsets [expr {$k * $period / 8.0}]
 }
 set fall_stop [expr {$reference + $period + 20e-9}]
-set body [macro::circuit $band $vc [macro::enable $vdd $en_rise]]
+set body [macro::circuit $band $vc [macro::enable $vdd $en_rise] held]
 append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave clk ready xtop.clk_int xtop.ring_en\n"
 set index 0
 foreach offset $offsets {

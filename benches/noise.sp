@@ -13,8 +13,11 @@ rband0 band0_source band0 1k
 vband1 band1_source 0 {bit1*vdd}
 rband1 band1_source band1 1k
 
+* wells from a copy of the ring's generator
+xbias vnw vpw vpw vdd 0 tileclock_bias
+
 * balanced replica for the mid-swing voltage; a third of the ring footer
-xreplica repn repp repp repn repp repn vc repfoot vdd 0 tileclock_cell
+xreplica repn repp repp repn repp repn vc repfoot vnw vpw vdd 0 tileclock_cell
 xrepfooter repfoot vdd 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cell under test with its ring loads: next stage, the stage that takes it as auxiliary input, a band bank, the d2s copy
@@ -22,9 +25,9 @@ vinp inp 0 dc 1.0 ac 1
 vinn inn 0 dc 1.0
 vauxp auxp 0 dc 1.0
 vauxn auxn 0 dc 1.0
-xcell inp inn auxp auxn outp outn vc foot vdd 0 tileclock_cell
-xnext outp outn auxp auxn nextp nextn vc foot vdd 0 tileclock_cell
-xafter inp inn outp outn afterp aftern vc foot vdd 0 tileclock_cell
+xcell inp inn auxp auxn outp outn vc foot vnw vpw vdd 0 tileclock_cell
+xnext outp outn auxp auxn nextp nextn vc foot vnw vpw vdd 0 tileclock_cell
+xafter inp inn outp outn afterp aftern vc foot vnw vpw vdd 0 tileclock_cell
 xband outp outn band0 band1 vdd 0 tileclock_band
 xdummyn1 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdummyn2 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

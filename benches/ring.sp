@@ -31,10 +31,14 @@ cwd2s3p s3p 0 3f
 cwd2s3n s3n 0 3f
 
 .control
-save v(s3p) v(s3n) i(vsource) v(vsrc)
+save v(s3p) v(s3n) i(vsource) v(vsrc) v(xring.vnw) v(xring.vpw)
 
 * the 1.62 v corners run slowly, so they get a longer window
 op
+let vnw_bias = v(vsrc) - v(xring.vnw)
+let vpw_bias = v(xring.vpw)
+echo vnw_bias_v = $&vnw_bias
+echo vpw_bias_v = $&vpw_bias
 set tstop = 90n
 set tstart = 50n
 if v(vsrc) < 1.7

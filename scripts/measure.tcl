@@ -371,3 +371,74 @@ proc measure::mean_between {t v t1 t2} {
     }
     return [expr {$area / ($t2 - $t1)}]
 }
+
+# the time of the last sample at or above level, or "" when there is none
+proc measure::last_above {t v level} {
+    measure::check_wave $t $v
+    set result ""
+    foreach time $t value $v {
+        if {$value >= $level} {
+            set result $time
+        }
+    }
+    return $result
+}
+
+# the entry of times nearest to target; the earlier one on a tie
+proc measure::nearest {times target} {
+    if {[llength $times] == 0} {
+        measure::fail "nearest: no times"
+    }
+    set best ""
+    foreach time $times {
+        if {![measure::is_number $time]} {
+            measure::fail "nearest: \"$time\" is not a number"
+        }
+        if {$best eq "" || abs($time - $target) < abs($best - $target) ||
+            (abs($time - $target) == abs($best - $target) && $time < $best)} {
+            set best $time
+        }
+    }
+    return $best
+}
+
+# the last sample of every column of a wave from read_wrdata, the time left out
+proc measure::last_row {wave} {
+    if {![dict exists $wave time]} {
+        measure::fail "last_row: the wave has no time column"
+    }
+    set result [dict create]
+    dict for {name values} $wave {
+        if {$name eq "time"} {
+            continue
+        }
+        if {[llength $values] == 0} {
+            measure::fail "last_row: column $name is empty"
+        }
+        dict set result $name [lindex $values end]
+    }
+    return $result
+}
+
+# largest forward well bias over a wave from read_wrdata: max over time of max(VDD - VNW, VPW)
+proc measure::forward_bias {wave vdd vnw vpw} {
+    foreach key [list time $vdd $vnw $vpw] {
+        if {![dict exists $wave $key]} {
+            measure::fail "forward_bias: the wave has no column $key"
+        }
+    }
+    set supply [dict get $wave $vdd]
+    set nwell [dict get $wave $vnw]
+    set pwell [dict get $wave $vpw]
+    measure::check_wave [dict get $wave time] $supply
+    measure::check_wave $supply $nwell
+    measure::check_wave $supply $pwell
+    set worst ""
+    foreach s $supply n $nwell p $pwell {
+        set bias [expr {max($s - $n, $p)}]
+        if {$worst eq "" || $bias > $worst} {
+            set worst $bias
+        }
+    }
+    return $worst
+}

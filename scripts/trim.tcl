@@ -6,13 +6,13 @@ namespace eval trim {
     variable stop 100e-9
     variable enable_edge 1.05e-9
     variable step 25p
+    variable probes {}
 }
 
 # ring and D2S as in the macro, with the CLK buffer idle; RING_EN rises at 1 ns through a kit buffer
 proc trim::core {} {
     set vdd [spice::vdd]
     return [join [list \
-        [spice::include ip/tileclock_ring.spice] \
         [spice::include ip/tileclock_analog.spice] \
         "Vsupply vsupply 0 $vdd" \
         "Rsupply vsupply vdd 1" \
@@ -69,7 +69,9 @@ proc trim::wakes {name points stops} {
     variable enable_edge
     variable step
     set vdd [spice::vdd]
-    set lines [list [trim::core] .control set\ wr_singlescale set\ wr_vecnames "save clk"]
+    variable probes
+    set vectors [list v(clk) {*}[lmap node $probes {string cat v( $node )}]]
+    set lines [list [trim::core] .control set\ wr_singlescale set\ wr_vecnames "save clk $probes"]
     set index 0
     foreach point $points stop $stops {
         lassign $point band vc
@@ -77,7 +79,7 @@ proc trim::wakes {name points stops} {
         lappend lines "alter vband1 = [expr {($band & 2) ? $vdd : 0}]"
         lappend lines "alter vvc = $vc"
         lappend lines "tran $step $stop 0 $step"
-        lappend lines "wrdata ${name}_$index.txt v(clk)"
+        lappend lines "wrdata ${name}_$index.txt [join $vectors]"
         lappend lines "destroy all"
         incr index
     }
@@ -105,6 +107,10 @@ proc trim::wakes {name points stops} {
             continue
         }
         set point [dict create f_mhz [measure::frequency_mhz $time $clk $threshold $measure_from]]
+        # probed nodes averaged over the frequency window
+        foreach node $probes {
+            dict set point probes $node [measure::mean_between $time [dict get $wave v($node)] $measure_from [lindex $time end]]
+        }
         if {[catch {measure::settle_ns $time $clk $threshold $enable_edge} settle]} {
             dict set point settle_error $settle
         } else {
@@ -130,7 +136,8 @@ proc trim::search {} {
     foreach band {0 1 2 3} {
         lappend points [list $band 0.2] [list $band 1.4]
     }
-    set freqs [trim::frequencies [trim::sweep trim $points]]
+    variable outcomes [trim::sweep trim $points]
+    set freqs [trim::frequencies $outcomes]
     set table [dict create]
     foreach band {0 1 2 3} {
         set low [lindex $freqs [expr {2 * $band}]]
