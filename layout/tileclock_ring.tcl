@@ -44,13 +44,13 @@ set bias_rows {
 # its series chains of long pull-ups: kind, length, the net at the end
 set bias_chains {pullup 5 vpw reference 5 ref}
 # the stage slots that carry its local nets, and the spines that join them
-set bias_slots {A:repa aux1 B1:repa outn C1:repa in2 B2:repa outp C1:repb in1 B2:repb outn B2:vnw foot C1:ref ring_en}
+set bias_slots {A:repa outp B1:repa outn B2:repa in2 C1:repa outn B2:repb in1 C1:repb outp C1:vnw foot B2:ref ring_en}
 set bias_spines {
-    vnw  {{A vnw all} {B1 vnw all} {B2 foot bias} {F vnw all}}
+    vnw  {{A vnw all} {B1 vnw all} {C1 foot bias} {F vnw all}}
     vpw  {{C1 vpw all} {B2 vpw all} {F vpw all}}
-    repa {{A aux1 bias} {B1 outn bias} {C1 in2 bias} {B2 outp bias}}
-    repb {{C1 in1 bias} {B2 outn bias}}
-    ref  {{C1 ring_en bias}}
+    repa {{A outp bias} {B1 outn bias} {B2 in2 bias} {C1 outn bias}}
+    repb {{B2 in1 bias} {C1 outp bias}}
+    ref  {{B2 ring_en bias}}
 }
 
 # stage nets: inp inn auxp auxn outp outn
@@ -66,15 +66,16 @@ file mkdir $out
 
 # The bus runs in phase order (60 degrees between neighbours, none 180) and at
 # a wider pitch, because its coupling is the largest on the stage nodes. In
-# the channels a supply or well track lies between the two outputs of a stage,
-# and the output whose stubs cross more tracks alternates from channel to channel.
+# the channels the outputs lie next to the rows with a well or footer track
+# between them, and the output whose stubs cross more tracks alternates from
+# channel to channel.
 set bus {s1p s2p s3p s1n s2n s3n}
 set bus_pitch 1.0
 
 # geometry in um: track pitch, spine offsets from a column's centre, the gap
 # between capacitors, the supplies' wide tracks and Magic's internal unit
 set pitch 0.6
-array set spread {node 1.4 aux 2.2 in 3.0}
+array set spread {node 2.2 aux 1.4 in 0.6}
 set gap 1.4
 set wide {vdd vss}
 set unit 0.005
@@ -114,11 +115,12 @@ proc via {level x y} {
     }
 }
 
-# m2 to m4 through the m3 between them, dropped by one track pitch
-proc stack {x y} {
+# m2 to m4 through the m3 between them, one track pitch below the m2 (or above)
+proc stack {x y {up 0}} {
+    set y4 [expr {$up ? $y + $::pitch : $y - $::pitch}]
     via 2 $x $y
-    rect m3 [expr {$x - 0.25}] [expr {$y + 0.25}] [expr {$x + 0.25}] [expr {$y - $::pitch - 0.25}]
-    via 3 $x [expr {$y - $::pitch}]
+    rect m3 [expr {$x - 0.25}] [expr {min($y, $y4) - 0.25}] [expr {$x + 0.25}] [expr {max($y, $y4) + 0.25}]
+    via 3 $x $y4
 }
 
 proc union {boxes} {
@@ -447,8 +449,8 @@ load tileclock_ring
 
 # a stage's rows, {kind gate drain source} from the left, dummies at the ends
 set pmos {
-    {diode vnw vnw vnw} {diode.1 outn outn vdd} {diode.1 outp outp vdd} {aux auxp outn vdd} {cross outp outn vdd}
-    {cross outn outp vdd} {aux auxn outp vdd} {diode.2 outp outp vdd} {diode.2 outn outn vdd} {diode vnw vnw vnw}
+    {diode vnw vnw vnw} {diode.1 outn gate vdd} {diode.1 outp gate vdd} {aux auxp outn vdd} {cross outp outn vdd}
+    {cross outn outp vdd} {aux auxn outp vdd} {diode.2 outp gate vdd} {diode.2 outn gate vdd} {diode vnw vnw vnw}
 }
 set nmos {
     {main vpw vpw vpw} {main.1 inp outn foot} {main.1 inn outp foot}
@@ -479,11 +481,13 @@ proc cap_size {kind} {
 }
 
 # The band half holds two holders side by side, their common well tapped
-# between the halves, and its two capacitors stacked under them.
+# between the halves, and its two capacitors stacked above them. The cells
+# need less width than the banks and stand at a pitch of their own.
 set holder_pitch [expr {[span holder] + 0.3}]
 set half [expr {max(0.55 + 2 * $holder_pitch, $gap / 2.0 + [lindex [cap_size double] 0] + 0.3)}]
 lassign $part(varactor,box) vx0 - vx1
-set column [expr {ceil(max(2 * $half, [width_of $pmos] + 3.0, 2 * ($vx1 - $vx0) + 2.5) / 0.2) * 0.2}]
+set cell_pitch [expr {ceil(max([width_of $pmos] + 3.0, 2 * ($vx1 - $vx0) + 2.5) / 0.2) * 0.2}]
+set column [expr {max(ceil(2 * $half / 0.2) * 0.2, $cell_pitch)}]
 
 # y plan, from the bottom
 
@@ -492,35 +496,42 @@ lassign [cap_size unit] - unit_height
 set y_bypass 0
 set y [expr {$y_bypass + max([lindex [cap_size bypass] 1], [lindex [cap_size ramp] 1])}]
 set y [channel F [expr {$y + 2.0}] {vss vnw vdd vpw}]
-set y_double [expr {$y + 2.0}]
-set y_unit [expr {$y_double + $double_height + $gap}]
-set y [expr {$y_unit + $unit_height + 0.6}]
-set y [channel E $y {band0 band1 vss}]
+set y [channel E [expr {$y + 0.6}] {band0 band1 vss}]
 
 lassign [row_reach {{switch_unit} {switch_double}} 1] below above
 lassign [row_reach {{d2s_copy}} 0] below2 above2
 set y_switch [expr {$y + max($below, $below2)}]
 set y [expr {$y_switch + max($above, $above2)}]
-set y [channel D $y {out botd botu vss}]
+set y [channel D $y {vss botd botu out}]
 
 lassign [row_reach {{holder}} 0] below above
 set y_holder [expr {$y + $below}]
 set holder_top [expr {$y_holder + $above}]
 set y [channel C $holder_top {vdd band0 band1}]
-set y [channel C1 $y {ring_en in1 vpw in2}]
 
-lassign [row_reach $nmos 1] below above
-set y_nmos [expr {$y + $below + 1.6}]
+# The capacitors sit right under the main pairs, so the stage spines reach
+# their top plates first and run on over them in metal 4 down to channel D.
+set y_unit [expr {$y + 0.6}]
+set y_double [expr {$y_unit + $unit_height + $gap}]
+set caps_top [expr {$y_double + $double_height}]
+set y [channel J [expr {$caps_top + 1.4}] {outp outn}]
+set y [channel C1 $y {vss vpw outn foot outp}]
+
+lassign [row_reach $nmos 0] below above
+set y_nmos [expr {$y + $below + 0.3}]
 set nmos_bottom [expr {$y_nmos - $below}]
 set nmos_top [expr {$y_nmos + $above}]
-set y [channel B2 [expr {$nmos_top + 1.6}] {foot outn vpw outp vss}]
+set y [channel B2 [expr {$nmos_top + 0.3}] {in1 vpw in2 ring_en}]
 set y [channel B0 $y $bus $bus_pitch]
-set y [channel B1 $y {vss outp vnw outn vdd}]
+set y [channel B1 $y {aux1 aux2 outp vnw outn}]
 
-lassign [row_reach $pmos 0] below above
+lassign [row_reach $pmos 1] below above
 set y_pmos [expr {$y + $below}]
 set pmos_top [expr {$y_pmos + $above}]
-set y [channel A $pmos_top {aux1 vnw aux2 vdd outp vss outn}]
+# The two outputs' drain segments in channel A lie on separate halves of the
+# row, so they share the track nearest the row.
+set y [channel A $pmos_top {outp vdd vnw}]
+set track(A,outn) $track(A,outp)
 set y [channel Ch1 $y {outn vss outp}]
 
 lassign $part(varactor,diffusion) dx0 dy0 dx1 dy1
@@ -530,11 +541,10 @@ set y_varactor [expr {$y + max($below, $tap_drop + 0.4)}]
 set y [channel Ch0 [expr {$y_varactor + $above}] {vc}]
 set top $y
 
-# The left block holds four spines, then the footer and the start kick.
+# The left block holds four spines, then the footer.
 set footer_reach [expr {([llength $footer_fingers] + 1) / 2.0 * [row_pitch $footer_fingers]}]
 set footer_x [expr {3.8 + $footer_reach}]
-set kick_x 4.6
-set left [expr {ceil(max($footer_x + $footer_reach + 1.5, $kick_x + [lindex [cap_size kick] 0] + 1.5))}]
+set left [expr {ceil($footer_x + $footer_reach + 1.5)}]
 set right [expr {$left + 3 * $column}]
 
 # stages
@@ -559,12 +569,12 @@ proc draw_stage {k cx} {
     set slots [rows_for $k]
 
     # loads and auxiliary pair
-    foreach placed [row $pmos $cx $y_pmos 0 A B1 $k $slots] {
+    foreach placed [row $pmos $cx $y_pmos 1 B1 A $k $slots] {
         lappend ::vnw_boxes [dict get $placed well]
     }
     set edge [expr {([llength $pmos] + 1) / 2.0 * [row_pitch $pmos]}]
     foreach x [list [expr {$cx - $edge}] [expr {$cx + $edge}]] {
-        foreach {name net} {A vdd A vss B1 vss} {
+        foreach {name net} {A vdd} {
             note $name $net all $x
         }
         tap_column n $x [expr {$y_pmos - 0.6}] [expr {$y_pmos + 0.6}]
@@ -574,7 +584,7 @@ proc draw_stage {k cx} {
     }
 
     # main pair
-    row $nmos $cx $y_nmos 1 C1 B2 $k $slots
+    row $nmos $cx $y_nmos 0 B2 C1 $k $slots
     set edge [expr {([llength $nmos] + 1) / 2.0 * [row_pitch $nmos]}]
     foreach x [list [expr {$cx - $edge}] [expr {$cx + $edge}]] {
         tap_column p $x [expr {$y_nmos - 0.6}] [expr {$y_nmos + 0.6}]
@@ -604,13 +614,13 @@ proc draw_stage {k cx} {
     foreach {net sign} {outn -1 outp 1} {
         set x [expr {$cx + $sign * $spread(node)}]
         spine $x [list [list Ch1 $net $k] [list A $net $k] [list B1 $net $k] [list B0 [set $net] all] \
-            [list B2 $net $k] [list D out $k$net]]
+            [list C1 $net $k] [list J $net $k]]
     }
     foreach {net sign} {auxp -1 auxn 1} {
-        spine [expr {$cx + $sign * $spread(aux)}] [list [list A [dict get $slots $net] $k] [list B0 [set $net] all]]
+        spine [expr {$cx + $sign * $spread(aux)}] [list [list B1 [dict get $slots $net] $k] [list B0 [set $net] all]]
     }
     foreach {net sign} {inp -1 inn 1} {
-        spine [expr {$cx + $sign * $spread(in)}] [list [list C1 [dict get $slots $net] $k] [list B0 [set $net] all]]
+        spine [expr {$cx + $sign * $spread(in)}] [list [list B2 [dict get $slots $net] $k] [list B0 [set $net] all]]
     }
 }
 
@@ -627,8 +637,8 @@ proc well {kind net box {outline {}}} {
 
 # band banks
 
-proc draw_band {k cx} {
-    global stage part track y_holder y_switch y_unit y_double holder_pitch d2s_copies holder_wells pitch spread gap
+proc draw_band {k cx cell} {
+    global stage part track y_holder y_switch y_unit y_double caps_top holder_pitch d2s_copies holder_wells pitch spread gap
     lassign $stage($k) - - - - outp outn
     set inner [expr {[span holder] / 2.0 + 0.55}]
 
@@ -670,21 +680,30 @@ proc draw_band {k cx} {
         stub [list $x $y_switch] D vss
         stub [list $x $y_switch] E vss
 
-        # capacitors, top plates on the node and bottom plates to the switches
+        # capacitors, top plates on the node and bottom plates down to the switches
         set edge [expr {$cx + $sign * $gap / 2.0}]
         foreach size {unit double} y [list $y_unit $y_double] {
             lassign [cap_size $size] width height
             set placed [capacitor $size [expr {$mirrored ? $edge : $edge - $width}] $y [expr {!$mirrored}]]
             set strip [dict get $placed strip]
             set from $track(D,bot[string index $size 0])
-            stack $strip $from
+            stack $strip $from 1
             note D bot[string index $size 0] $segment $strip
-            rect m4 [expr {$strip - 0.15}] [expr {$from - $pitch}] [expr {$strip + 0.15}] [expr {$y + $height / 2.0}]
+            rect m4 [expr {$strip - 0.15}] [expr {$from + $pitch}] [expr {$strip + 0.15}] [expr {$y + $height / 2.0}]
         }
+
+        # the stage spine lands on the double's top plate, and metal 4 over both
+        # plates takes the node on to the holders and the d2s copy
         set x [expr {$cx + $sign * $spread(node)}]
+        set landing [expr {$caps_top + 1.45}]
+        via 2 $x $track(J,$net)
+        note J $net $k $x
+        rect m3 [expr {$x - 0.165}] $landing [expr {$x + 0.165}] $track(J,$net)
+        via 3 $x $landing
         set from $track(D,out)
-        stack $x $from
-        rect m4 [expr {$x - 0.15}] [expr {$from - $pitch}] [expr {$x + 0.15}] [expr {$y_double + [lindex [cap_size double] 1] / 2.0}]
+        stack $x $from 1
+        note D out $segment $x
+        rect m4 [expr {$x - 0.15}] [expr {$from + $pitch}] [expr {$x + 0.15}] $landing
     }
 }
 
@@ -719,7 +738,7 @@ proc expand {devices} {
 # segment of their own to the right of stage 3. Its long pull-ups are stacked
 # in one column, each chain's devices in series through jumpers.
 proc draw_bias {x0} {
-    global y_pmos y_nmos y_holder track part row_span vnw_boxes deep_right chain_well
+    global y_pmos y_nmos y_holder nmos_bottom track part row_span vnw_boxes deep_right chain_well
     global bias_rows bias_slots bias_spines bias_chains
 
     set at $x0
@@ -732,7 +751,7 @@ proc draw_bias {x0} {
     # replica load and n-well clamp, in the loads' well
     set fingers [expand [dict get $bias_rows vnw]]
     set width [packed_width $fingers]
-    foreach placed [row $fingers [expr {$start + $width / 2.0}] $y_pmos 0 A B1 bias $bias_slots 1] {
+    foreach placed [row $fingers [expr {$start + $width / 2.0}] $y_pmos 1 B1 A bias $bias_slots 1] {
         lappend vnw_boxes [dict get $placed well]
     }
     foreach x [list [expr {[lindex $row_span 0] - 0.505}] [expr {[lindex $row_span 1] + 0.505}]] {
@@ -745,7 +764,7 @@ proc draw_bias {x0} {
     # replica and mirror, in the main pairs' p-well
     set fingers [expand [dict get $bias_rows vpw]]
     set width [packed_width $fingers]
-    row $fingers [expr {$start + $width / 2.0}] $y_nmos 1 C1 B2 bias $bias_slots 1
+    row $fingers [expr {$start + $width / 2.0}] $y_nmos 0 B2 C1 bias $bias_slots 1
     foreach x [list [expr {[lindex $row_span 0] - 0.505}] [expr {[lindex $row_span 1] + 0.505}]] {
         tap_column p $x [expr {$y_nmos - 0.6}] [expr {$y_nmos + 0.6}]
         stub [list $x $y_nmos] C1 vpw
@@ -757,10 +776,10 @@ proc draw_bias {x0} {
     set fingers [expand [dict get $bias_rows substrate]]
     set width [packed_width $fingers]
     set begin [expr {$deep_right + 0.4 + 0.5 + 0.41 + 0.3}]
-    row $fingers [expr {$begin + $width / 2.0}] $y_nmos 1 C1 B2 bias $bias_slots 1
+    row $fingers [expr {$begin + $width / 2.0}] $y_nmos 0 B2 C1 bias $bias_slots 1
     foreach x [list [expr {[lindex $row_span 0] - 0.505}] [expr {[lindex $row_span 1] + 0.505}]] {
         tap_column p $x [expr {$y_nmos - 0.6}] [expr {$y_nmos + 0.6}]
-        stub [list $x $y_nmos] B2 vss
+        stub [list $x $y_nmos] C1 vss
     }
 
     # long pull-up chains, from VDD at the top device of each to the chain's net
@@ -771,7 +790,7 @@ proc draw_bias {x0} {
     set reach [expr {[span $kind] / 2.0 + 0.6}]
     set vss_x [expr {$centre + $reach + 1.2}]
     set vdd_x [expr {$vss_x + 0.8}]
-    set y $y_holder
+    set y [expr {$nmos_bottom - 7.2 - $above}]
     set boxes {}
     set count 0
     foreach {kind length net} $bias_chains {
@@ -826,10 +845,13 @@ proc draw_bias {x0} {
 set wells {}
 set holder_wells {}
 set vnw_boxes {}
+# The cells stand closer together than their band banks, to shorten the bus.
+# Stages 1 and 3 reach their banks through equal jogs in channel J.
 foreach k {1 2 3} {
-    set cx [expr {$left + ($k - 0.5) * $column}]
-    draw_stage $k $cx
-    draw_band $k $cx
+    set bank [expr {$left + ($k - 0.5) * $column}]
+    set cell($k) [expr {$left + 1.5 * $column + ($k - 2) * $cell_pitch}]
+    draw_stage $k $cell($k)
+    draw_band $k $bank $cell($k)
 }
 set first [expr {$left + 0.5 * $column}]
 set last [expr {$left + 2.5 * $column}]
@@ -849,7 +871,7 @@ well nwell vdd $chain_well
 
 # The main pairs share one p-well over deep n-well, inside the kit's n-well ring.
 set edge [expr {([llength $nmos] + 1) / 2.0 * [row_pitch $nmos] + 0.205 + 0.4 + 1.03}]
-set deep [list [expr {$first - $edge}] [expr {$nmos_bottom - 1.5}] $deep_right [expr {$nmos_top + 1.5}]]
+set deep [list [expr {$cell(1) - $edge}] [expr {$nmos_bottom - 1.5}] $deep_right [expr {$nmos_top + 1.5}]]
 box values {*}[lmap value $deep {um $value}]
 sky130::deep_nwell_draw
 lassign $deep x0 y0 x1 y1
@@ -862,31 +884,36 @@ note ring vdd all [expr {$x0 - 0.03}]
 
 # footer and start kick
 
-row $footer_fingers $footer_x $y_nmos 1 C1 B2 0
+row $footer_fingers $footer_x $y_nmos 0 B2 C1 0
 foreach x [list [expr {$footer_x - $footer_reach}] [expr {$footer_x + $footer_reach}]] {
     tap_column p $x [expr {$y_nmos - 0.6}] [expr {$y_nmos + 0.6}]
-    stub [list $x $y_nmos] B2 vss
+    stub [list $x $y_nmos] C1 vss
 }
 
 lassign [cap_size kick] - kick_height
-set placed [capacitor kick $kick_x [expr {$track(B0,s1p) - $kick_height / 2.0}]]
+# The kick sits beside cell 1 above the lowest bus track, clear of the ring_en
+# stack below it and 1.2 um (capm.2b) from the stage spine. Its bottom plate
+# strip runs down to the s1p track.
+set kick_x [expr {$cell(1) - $spread(node) - 1.6 - [lindex [cap_size kick] 0]}]
+set placed [capacitor kick $kick_x [expr {$track(B0,s1p) + 0.6}]]
 set strip [dict get $placed strip]
+rect m3 [expr {$strip - 0.165}] [expr {$track(B0,s1p) - 0.165}] [expr {$strip + 0.165}] [expr {$track(B0,s1p) + 0.8}]
 via 2 $strip $track(B0,s1p)
 note B0 s1p all $strip
 lassign [dict get $placed mim] mx0 my0 mx1 my1
 set x [expr {($mx0 + $mx1) / 2.0}]
-rect m4 [expr {$x - 0.15}] [expr {($my0 + $my1) / 2.0}] [expr {$x + 0.15}] [expr {$track(C1,ring_en) - $pitch}]
-stack $x $track(C1,ring_en)
-note C1 ring_en all $x
+rect m4 [expr {$x - 0.15}] [expr {($my0 + $my1) / 2.0}] [expr {$x + 0.15}] [expr {$track(B2,ring_en) - $pitch}]
+stack $x $track(B2,ring_en)
+note B2 ring_en all $x
 
 # supplies and band pins
 
-spine 0.6 {{A vss all} {Ch1 vss all} {B1 vss all} {B2 vss all} {D vss all} {E vss all} {F vss all}}
-spine 1.4 {{A vdd all} {B1 vdd all} {ring vdd all} {C vdd all} {F vdd all}}
+spine 0.6 {{Ch1 vss all} {C1 vss all} {D vss all} {E vss all} {F vss all}}
+spine 1.4 {{A vdd all} {ring vdd all} {C vdd all} {F vdd all}}
 spine 2.2 {{C band0 all} {E band0 all}}
 spine 3.0 {{C band1 all} {E band1 all}}
 note Ch0 vc all 0.6
-note C1 ring_en all 0.6
+note B2 ring_en all 0.6
 
 # bypass capacitors, each plate taken up to its track in channel F, where
 # their stacks must stay clear of the spines that come down to that channel
@@ -925,9 +952,9 @@ foreach {kind upper lower} $bypass_row {
 draw_tracks
 
 # ports on metal 2
-foreach {name channel net x} [list VC Ch0 vc 0.6 BAND0 C band0 2.6 BAND1 C band1 3.4 RING_EN C1 ring_en 0.6 \
-        VDD B1 vdd 1.8 VSS Ch1 vss 1.0 S3P B0 s3p [expr {$last + $spread(node) - 0.5}] S3N B0 s3n [expr {$last - $spread(node) - 0.5}] \
-        vnw A vnw [expr {$last + 1.0}] vpw C1 vpw [expr {$last + 1.0}]] {
+foreach {name channel net x} [list VC Ch0 vc 0.6 BAND0 C band0 2.6 BAND1 C band1 3.4 RING_EN B2 ring_en 0.6 \
+        VDD A vdd 1.8 VSS Ch1 vss 1.0 S3P B0 s3p [expr {$cell(3) + $spread(node) - 0.5}] S3N B0 s3n [expr {$cell(3) - $spread(node) - 0.5}] \
+        vnw A vnw [expr {$cell(3) + 1.0}] vpw C1 vpw [expr {$cell(3) + 1.0}]] {
     box values [um $x] [um $track($channel,$net)] [um $x] [um $track($channel,$net)]
     label $name c m2
 }

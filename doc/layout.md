@@ -1,6 +1,6 @@
 # Ring core layout
 
-The ring core tileclock_ring is drawn by layout/tileclock_ring.tcl, a Magic script that places the kit's device generators (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1) and draws the wiring by hand. Every size comes from the tables at the top of the script, so a change of size in ip/ is one line there, and LVS against ip/ catches any drift. `make layout` writes build/layout/tileclock_ring.gds and the well table beside it, and `make pex` writes the completed netlist build/pex/tileclock_ring.spice that signoff simulates. The block is 114.3 by 99.3 um.
+The ring core tileclock_ring is drawn by layout/tileclock_ring.tcl, a Magic script that places the kit's device generators (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1) and draws the wiring by hand. Every size comes from the tables at the top of the script, so a change of size in ip/ is one line there, and LVS against ip/ catches any drift. `make layout` writes build/layout/tileclock_ring.gds and the well table beside it, and `make pex` writes the completed netlist build/pex/tileclock_ring.spice that signoff simulates. The block is 114.3 by 97.2 um.
 
 ![ring layout](plots/ring_layout.png)
 
@@ -8,21 +8,27 @@ The plot is drawn from the GDS by scripts/layout_png.py (`make layout_png`).
 
 ## Floorplan
 
-The three stages stand side by side in columns of 20.8 um, each with its band bank below it. The footer, the start kick, the supply and band spines and most ports are in a 13 um block on the left. The well bias generator is on the right, and the four well bypass capacitors fill the bottom row. From the top, a column holds:
+The three cells stand in the middle of the block at a pitch of 13.6 um, and their band banks sit below them at a pitch of 20.8 um, the width that two double capacitors and two pairs of holders need side by side. Bank 2 lies under cell 2, and banks 1 and 3 lie 7.2 um further out. The footer and the supply and band spines are in a 13 um block on the left, with the start kick beside cell 1. The well bias generator is on the right, and the four well bypass capacitors fill the bottom row. From the top, a stage holds:
 
 | Row | Contents | Well |
 |---|---|---|
 | varactors | M3 and M4, gates on VC | one n-well each, on its stage node |
-| loads | M5 to M10 and two dummies | VNW, shared by the three stages and the generator's p-channel devices |
+| loads | M5 to M10 and two dummies, gate contacts towards the bus | VNW, shared by the three stages and the generator's p-channel devices |
 | bus | the six stage nodes, 1 um apart | |
-| main pairs | M1, M2 and two dummies | VPW over deep n-well, shared with the generator's replica and mirror |
+| main pairs | M1, M2 and two dummies, gate contacts towards the bus | VPW over deep n-well, shared with the generator's replica and mirror |
+| band capacitors | double over unit, N side left and P side right | |
 | holders | the four long p-channel plate holders | n-well on VDD |
 | switches | the four band switches and the D2S input copies (stages 1 and 2) | substrate |
-| band capacitors | unit over double, N side left and P side right | |
 
-Between the rows run channels of horizontal metal 2 tracks at a 0.6 um pitch. Each terminal reaches its track by a short vertical metal 1 stub, and vertical metal 3 spines join the tracks of one net, so no two nets cross on one layer. The spine of a stage node runs from its varactor's tap down to the band bank, where metal 4 takes it over both top plates. The bottom plates leave their capacitors on metal 4 and drop to their switches at the bank's channel.
+Between the rows run channels of horizontal metal 2 tracks at a 0.6 um pitch. Each terminal reaches its track by a short vertical metal 1 stub, and vertical metal 3 spines join the tracks of one net, so no two nets cross on one layer.
 
-The bus runs in phase order (s1p, s2p, s3p, s1n, s2n, s3n), so neighbouring tracks are 60 degrees apart and no complementary pair is adjacent. In the channels of a stage, a static track (VDD, VSS, vnw or vpw) lies between the two outputs of the stage. The output whose stubs cross more tracks alternates from channel to channel, so the two outputs of a stage carry nearly the same wiring.
+The load and main-pair rows face the bus with their gate contacts, so the gates sit in the channels next to the bus (B1 above it, B2 below it) and every input spine runs about 3 um, from that channel to the bus. The drains go to the channels on the far side of each row (A above the loads, C1 below the main pairs), which the stage spine crosses anyway. The diode loads tie gate to drain inside the row and need one stub a finger.
+
+A stage spine runs from the varactor's tap channel down through its cell to channel J, lands by a via on the top metal of the double capacitor, and continues in metal 4 over the two top plates, which are the node already, down to channel D. There the holders' sources and the D2S copy's gate join it. No stage-node wire crosses a bottom plate or a capacitor of another net. The capacitors sit straight under the main pairs, because a mim capacitor needs no spacing to the deep n-well, and they keep the holders' n-well 4.5 um from it. The spines of stages 1 and 3 reach their banks through horizontal jogs in channel J, of the same length for both outputs of a stage.
+
+In every cell the input spines lie nearest the centre (main inputs at 0.6 um, auxiliary inputs at 1.4 um) and the stage spines outside them (2.2 um). The outer cells' input spines end the bus tracks, so this keeps every bus track short.
+
+The bus runs in phase order (s1p, s2p, s3p, s1n, s2n, s3n), so neighbouring tracks are 60 degrees apart and no complementary pair is adjacent. In the channels the output tracks lie next to the rows. In B1 and C1 a well or footer track lies between the two outputs, and the output whose stubs cross more tracks alternates from channel to channel, so the two outputs of a stage carry nearly the same wiring. In channel A the two outputs' drain segments lie on the two halves of the row and share the track nearest it.
 
 ## Matching
 
@@ -32,9 +38,9 @@ Each finger is its own generator instance with its own diffusion, so the order o
 |---|---|
 | M1, M2 (two fingers each) | dummy, M1, M2, M2, M1, dummy |
 | M5, M10 and the loads M6 to M9 | dummy, M6, M9, M5, M7, M8, M10, M9, M6, dummy |
-| M3, M4 | mirrored wells either side of the column centre |
+| M3, M4 | mirrored wells either side of the cell centre |
 
-The right half of every row is a mirror image of the left. Dummies have gate, source and drain on their own well (vnw or vpw), so they draw no junction current and LVS drops them. A width whose half is off the 0.005 um grid is split into fingers on the 0.01 um grid, the last finger taking the rest (M6 is drawn as 0.65 and 0.66 um).
+The right half of every row is a mirror image of the left. Dummies have gate, source and drain on their own well (vnw or vpw), so they draw no junction current and LVS drops them. A width whose half is off the 0.005 um grid is split into fingers on the 0.01 um grid, the last finger taking the rest.
 
 The auxiliary inputs take the stage two back from the bus. For each stage the script puts AUXP and AUXN on the two channel tracks that give their spines the same length to the bus, and the spines and local tracks are mirror images, so the two wires are of equal length. The main inputs take their tracks by the same rule.
 
@@ -49,7 +55,7 @@ The auxiliary inputs take the stage two back from the bus. For each stage the sc
 | holders' and pull-ups' n-wells | VDD | n-tap columns |
 | substrate | VSS | p-tap columns beside every n-channel group |
 
-The deep n-well is drawn by the kit's sky130::deep_nwell_draw. In Magic the p-well inside it is a node of its own, and the extracted netlist has every main pair, replica and mirror body on vpw. The n-wells keep 4.5 um from the deep n-well (nwell.7), which the bus and channel rows fill.
+The deep n-well is drawn by the kit's sky130::deep_nwell_draw. In Magic the p-well inside it is a node of its own, and the extracted netlist has every main pair, replica and mirror body on vpw. The n-wells keep 4.5 um from the deep n-well (nwell.7). The bus and channels B1 and B2 fill that space above it, and channels C1 and J with the band capacitors below it.
 
 ## Ports
 
@@ -59,8 +65,8 @@ Every port is labelled on metal 2 in the top cell, and the internal wells carry 
 |---|---|
 | VC | the top track, left end |
 | BAND0, BAND1 | the holders' gate tracks, left block |
-| RING_EN | the footer's gate track, left end |
-| S3P, S3N | their bus tracks, in the stage 3 column |
+| RING_EN | the footer's gate track in channel B2, left end |
+| S3P, S3N | their bus tracks, in the stage 3 cell |
 | VDD, VSS | supply tracks at the left block's spines |
 
 ## Extraction and its completion
@@ -69,31 +75,60 @@ Magic extracts each n-well only as 120 aF/um2 of area capacitance to the substra
 
 The kit's parasitic diodes themselves can't go in. signoff matches the given netlist against the schematic device by device, and a diode that the schematic lacks fails the match.
 
-Figures from `make pex` at this version (Magic's netlist of the drawn ring, completed):
+Figures from `make pex` at this version:
 
 | Junction | Area (um2) | Edge (um) | Kit at bias (fF) | Magic (fF) | Added (fF) |
 |---|---|---|---|---|---|
 | varactor well to substrate, each stage node | 37.5 | 25.1 | 13.70 | 4.50 | 9.20 |
-| vnw to substrate | 119.8 | 136.0 | 64.42 | 14.38 | 50.04 |
-| vpw to deep n-well (VDD) | 174.8 | 137.7 | 80.34 | 20.98 | 59.36 |
-| deep n-well to substrate | 321.0 | 149.2 | 102.94 | 38.52 | 64.42 |
+| vnw to substrate | 100.0 | 121.4 | 57.14 | 12.00 | 45.13 |
+| vpw to deep n-well (VDD) | 147.0 | 123.0 | 69.49 | 17.64 | 51.85 |
+| deep n-well to substrate | 278.0 | 134.5 | 92.36 | 33.36 | 59.01 |
 | holders' n-well to substrate | 76.2 | 126.4 | 55.01 | 9.15 | 45.87 |
 | pull-ups' n-well to substrate | 338.2 | 75.1 | 46.48 | 40.59 | 5.89 |
 
-Wiring capacitance of each stage node, summed over all its capacitors in the same run:
+## Stage node capacitance
 
-| Node | Magic (fF) | Completed (fF) |
+Each stage node's capacitance to every other net, summed over the capacitors of the completed netlist build/pex/tileclock_ring.spice, is given below. The previous layout (layout/tileclock_ring.tcl at commit 5bece44, the same device sizes) was measured by the same `make pex`.
+
+| Node | Magic, previous (fF) | Magic (fF) | Completed, previous (fF) | Completed (fF) | Completed less bottom plates, previous (fF) | Completed less bottom plates (fF) |
+|---|---|---|---|---|---|---|
+| s1p | 48.3 | 37.4 | 57.5 | 46.6 | 48.3 | 37.6 |
+| s1n | 46.6 | 36.6 | 55.8 | 45.8 | 46.7 | 36.8 |
+| s2p | 45.5 | 35.1 | 54.7 | 44.3 | 45.5 | 35.3 |
+| s2n | 46.6 | 35.5 | 55.8 | 44.7 | 46.6 | 35.7 |
+| s3p | 44.9 | 35.1 | 54.1 | 44.3 | 45.0 | 35.3 |
+| s3n | 45.8 | 35.5 | 55.0 | 44.7 | 45.9 | 35.7 |
+
+For s2p, Magic's figure splits as follows:
+
+| Towards | Previous (fF) | Now (fF) |
 |---|---|---|
-| s1p | 47.1 | 56.3 |
-| s1n | 45.4 | 54.6 |
-| s2p | 44.3 | 53.5 |
-| s2n | 45.4 | 54.6 |
-| s3p | 43.8 | 53.0 |
-| s3n | 44.6 | 53.8 |
+| VSS, with 4.5 fF of varactor well area | 13.4 | 9.8 |
+| the other five stage nodes | 12.4 | 8.7 |
+| the two bottom plates of its band bank | 9.1 | 9.0 |
+| vpw, vnw and FOOT | 5.4 | 4.1 |
+| VDD | 3.9 | 2.5 |
+| VC, the band pins and the rest | 1.3 | 1.1 |
 
-s1p carries the start kick and its wire. The dummies sit next to the N side's fingers (M6 and M1), which puts up to 1.1 fF more on each N node, mostly towards vnw and vpw.
+The completion adds 9.2 fF of varactor well junction to every node. Of the 35.3 fF that s2p carries with its bands off, 13.7 fF is that well and 21.6 fF is wiring, device fringe and the shared bus. A bus track is now 25 to 31 um long, and a node couples 1.9 to 2.4 fF to each of its bus neighbours. The coupling to the complementary node is 2.5 to 3.0 fF, and it counts twice in the ring.
 
-Of Magic's figure, 7.9 fF per node lies between the node and its two bottom plates. Magic counts metal 4 over the mim capacitor as metal 4 over metal 3 (84 aF/um2 and its edge), although the capacitor's top electrode shields it, so that part parallels the band capacitors, about 6% of their value, and is not on the node while a band is off. The completion leaves it as Magic gives it.
+s1p also carries the start kick and its bottom-plate strip, and the longest bus track.
+
+The bottom-plate term (about 9 fF) lies inside the kit's capacitor cell. Magic counts the cell's own top metal 4 over its metal 3 bottom plate, although the mim top electrode lies between them. A lone 7.35 um cap_mim_m3_1 cell extracted by Magic carries 5.3 fF between its plates (about 5% of the capacitor). The term parallels the band capacitors, and a band that is off keeps it off the node, so the completion leaves it as Magic gives it.
+
+## Tuning range
+
+Bench coverage on the completed extraction (signoff/tileclock_ring.toml, one run a corner) gives band 0 at tt from 172.1 to 369.0 MHz (tuning ratio 2.14), against 165.4 to 339.3 MHz (2.05) on the previous layout. The corners:
+
+| Corner | Band 0, previous (MHz) | Band 0 (MHz) | Chosen band | Margin, previous (%) | Margin (%) |
+|---|---|---|---|---|---|
+| tt | 165.4 to 339.3 | 172.1 to 369.0 | 0 | 15.4 | 21.0 |
+| ss_cold | 111.8 to 224.4 | 116.4 to 242.9 | 0 | -23.7 | -17.4 |
+| ss_hot | 111.0 to 219.7 | 115.6 to 238.6 | 0 | -25.3 | -18.8 |
+| ff_cold | 253.2 to 526.4 | 263.5 to 572.9 | 2 | 6.4 | 10.1 |
+| ff_hot | 284.7 to 505.1 | 298.4 to 549.4 | 2 | 4.0 | 0.5 |
+
+The slow corners still reach only 239 to 243 MHz in band 0, short of 294 MHz. At ff_hot the faster ring moves band 2's slow end up to 216.9 MHz, just under 218 MHz, so the bands are to be set again on this extraction. Runs: build/layout/cov_tt_before and build/layout/cov_corners_before (the previous layout's completed netlist given with -D completed=), build/layout/cov_tt and build/layout/cov_after.
 
 ## Sign-off
 

@@ -21,8 +21,10 @@ The completion adds 9.2 fF of varactor well sidewall. The 8.0 fF to the bottom p
 
 ## Status
 
-Open. The ring and its bands are sized on the schematic. They are to be set again on the completed extraction, which the coverage row of the drawn ring judges at every corner.
+Partly fixed in the layout. The band capacitors now sit right under the main pairs, the load and main-pair rows face the bus with their gates, so the input spines run about 3 um, and the cells stand at a 13.6 um pitch in place of 20.8 um, with the banks of stages 1 and 3 reached through equal jogs (doc/layout.md). The completed extraction now gives 44.3 to 46.6 fF a stage node, or 35.3 to 37.6 fF without the bottom-plate term of the band capacitors, against 54.1 to 57.5 and 45.0 to 48.3 fF before. Of that, 13.7 fF is the varactor well, so the wiring and device fringe come to about 22 to 24 fF against 9 fF in the schematic's estimates. The bus across the three cells is the largest part left.
+
+Bench coverage at tt gives band 0 from 172.1 to 369.0 MHz (ratio 2.14), against 165.4 to 339.3 MHz (2.05) on the previous layout. ss_cold and ss_hot still reach only 243 and 239 MHz in band 0, and at ff_hot the chosen band keeps 0.5% of margin (4.0% before), so the ring and its bands are still to be set again on the completed extraction, which the coverage row of the drawn ring judges at every corner.
 
 ## Runs
 
-benches/ring.sp at tt on the schematic (configuration benches/blocks.toml) and on the completed extraction (a copy of that configuration with the ring's layout and extracted netlist), in build/layout/ring_tt_schematic and build/layout/ring_tt_extracted. Node capacitances from `make pex`.
+benches/ring.sp at tt on the schematic (configuration benches/blocks.toml) and on the completed extraction (a copy of that configuration with the ring's layout and extracted netlist), in build/layout/ring_tt_schematic and build/layout/ring_tt_extracted. Node capacitances from `make pex`. The layout figures are from `make pex` (build/pex/tileclock_ring.spice, before and after), and bench coverage of signoff/tileclock_ring.toml at tt, ss_cold, ss_hot, ff_cold and ff_hot in build/layout/cov_tt, build/layout/cov_after, build/layout/cov_tt_before and build/layout/cov_corners_before.
