@@ -88,6 +88,17 @@ proc spice::data {file} {
     return [file join [spice::env SIGNOFF_DIR] $file]
 }
 
+# a load that the configuration does not list as a cell comes from its schematic in ip/
+proc spice::load {cell} {
+    set chan [open [spice::env SIGNOFF_NETLIST]]
+    set text [read $chan]
+    close $chan
+    if {[regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+        return ""
+    }
+    return [spice::include ip/$cell.spice]
+}
+
 proc spice::include {path} {
     variable root
     return ".include [file join $root $path]"

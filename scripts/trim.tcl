@@ -14,6 +14,8 @@ proc trim::core {} {
     set vdd [spice::vdd]
     return [join [list \
         [spice::include ip/tileclock_analog.spice] \
+        [spice::load tileclock_d2s] \
+        [spice::load tileclock_buf] \
         "Vsupply vsupply 0 $vdd" \
         "Rsupply vsupply vdd 1" \
         "Vvc vc_source 0 0.8" \
