@@ -4,6 +4,8 @@ tileclock ring start-up from a supply ramp with device noise alone
 .param vcset=1.4 bit0=1 bit1=1
 .param noise_step=10p noise_sigma=0
 .include ip/tileclock_ring.spice
+.include ip/tileclock_bias.spice
+.include ip/tileclock_band.spice
 
 * cell at mid-swing on its own supply, for the noise current
 vtest vtest 0 {vdd}
@@ -28,12 +30,15 @@ xfooter foot vtest 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30
 * ring on a ramped supply, released from the start
 vsupply vsupply 0 pwl(0 0 1n 0 21n {vdd})
 rsupply vsupply vdd 1
+* VC and the band pins ramp with the supply, as at power-up
+vring_vc ring_vc_source 0 pwl(0 0 1n 0 21n {vcset})
+rring_vc ring_vc_source ring_vc 10k
 vband0 band0_source 0 pwl(0 0 1n 0 21n {bit0*vdd})
 rband0 band0_source band0 1k
 vband1 band1_source 0 pwl(0 0 1n 0 21n {bit1*vdd})
 rband1 band1_source band1 1k
 xenable vdd 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2
-xring vc band0 band1 ring_en s3p s3n vdd 0 tileclock_ring
+xring ring_vc band0 band1 ring_en s3p s3n vdd 0 tileclock_ring
 xd2s s3p s3n ring_en clk vdd 0 tileclock_d2s
 xload clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 
@@ -41,10 +46,11 @@ xload clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 vheld vheld_source 0 pwl(0 0 1n 0 21n {vdd})
 rheld vheld_source vdd_held 1
 xheldenable 0 0 0 vdd_held vdd_held held_en sky130_fd_sc_hd__buf_2
-xheld vc band0 band1 held_en held3p held3n vdd_held 0 tileclock_ring
+xheld ring_vc band0 band1 held_en held3p held3n vdd_held 0 tileclock_ring
 
 * the noise of all three stages, lumped on stage 3 (variance times 3)
 inoise s3p s3n dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+
 
 .control
 op
@@ -91,7 +97,10 @@ echo "vnw_bias_300ns_v = $&vnw_bias_start"
 echo "vpw_bias_300ns_v = $&vpw_bias_start"
 destroy all
 
-* well settling: the released ring is left unpowered, the held one runs for 60 us
+* well settling: the released ring is left unpowered and the noise off, the held one runs for 60 us
+alterparam noise_sigma = 0
+alterparam noise_step = 1u
+reset
 alter vsupply pwl = [ 0 0 1 0 ]
 save vdd_held xheld.vnw xheld.vpw
 tran 10n 60u 0 10n
@@ -112,17 +121,10 @@ echo "vpw_bias_final_v = $&pw_final"
 echo "vnw_bias_peak_v = $&nw_peak"
 echo "vpw_bias_peak_v = $&pw_peak"
 
-* the wells are settled after the last sample that is more than 10 mV off; the last 10 us must hold
-let outside = (nw_error > 0.01) | (pw_error > 0.01)
-let settle_index = 0
-let index = 0
-while index <= last
-  if outside[index] > 0
-    let settle_index = index
-  end
-  let index = index + 1
-end
-let settle_time = time[settle_index]
+* the wells are settled after the last time either is more than 10 mV off its final value
+let error = (nw_error + pw_error + abs(nw_error - pw_error)) / 2
+meas tran wells_in when error=0.01 fall=last
+let settle_time = wells_in
 if settle_time > 50e-6
   echo "the wells are still moving by more than 10 mV after 50 us: the record is too short"
   let settle_time = 60e-6

@@ -12,16 +12,19 @@ xsource5 VPW VSS src4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.121
 * a load device over a main device, bodies on the wells, with a long nfet between them that takes what
 * the two leave of vdd; the replica current falls steeply where their thresholds approach vdd
 xreplicap repa repa VDD VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsense repa repa repb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* w 0.5: at w 0.42 and l 20 the kit's ss model has no solution below about 50 mV, so no power-up from 0 V
+xsense repa repa repb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreplican repb repb VSS PWSENSE sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * p-well pull-down
 * mirrors the replica; the loop settles where it takes the whole pull-up current, and at the slow cold
 * corner, where the replica stays short of that, the well rests on the clamp
-xmirror VPW repb VSS PWSENSE sky130_fd_pr__nfet_01v8 w=2.1 l=0.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* w 1.7: ss_cold rests near 0.55 V and ff_cold near 0.25 V; a narrower mirror moves bias from ff_cold to ss_cold
+xmirror VPW repb VSS PWSENSE sky130_fd_pr__nfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98
 
 * p-well clamp
-xclampp VPW VPW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.6 / 2: holds the well under 0.65 V at ss_cold with the whole pull-up current
+xclampp VPW VPW VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * n-well sink reference
 * the same five l 20 as the p-well pull-up, into a diode
@@ -37,12 +40,13 @@ xsink VNW ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 
 * n-well clamp
 * a load device in the n-well with gate, drain and body on the well
-xclampn VNW VNW VDD VNW sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* w 0.42: about 0.63 V at ss_cold, where the loads' own junctions take over as the clamp
+xclampn VNW VNW VDD VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bypass
-* split between the rails so that a supply ramp puts about 0.3 VDD of forward bias on each well at once
+* split between the rails so that a supply ramp puts about 0.2 VDD (144 against 576 um2) of forward bias on each well at once, and under 0.65 V on top of the bias at ff_cold
 xbypassp VPW VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xrampp VDD VPW sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xrampp VDD VPW sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xbypassn VDD VNW sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xrampn VNW VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xrampn VNW VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends

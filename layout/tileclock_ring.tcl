@@ -1,10 +1,10 @@
 # device sizes in um as in ip/: model, whole width, length, fingers
 array set device {
-    main          {nfet 1.95 0.25 2}
-    aux           {pfet 0.83 0.15 1}
+    main          {nfet 4.9  0.25 2}
+    aux           {pfet 1    0.15 1}
     diode         {pfet 1.14 0.15 2}
-    cross         {pfet 0.67 0.15 1}
-    varactor      {pfet 6.2  4    1}
+    cross         {pfet 0.8  0.15 1}
+    varactor      {pfet 7.44 4    1}
     switch_unit   {nfet 1.5  0.15 1}
     switch_double {nfet 3    0.15 1}
     holder        {pfet 0.42 4    1}
@@ -13,22 +13,22 @@ array set device {
     pullup        {pfet 0.42 20   1}
     reference     {pfet 0.42 20   1}
     replica_p     {pfet 0.42 0.15 1}
-    sense         {nfet 0.42 20   1}
+    sense         {nfet 0.5  20   1}
     replica_n     {nfet 0.42 0.25 1}
-    mirror        {nfet 2.1  0.25 2}
-    clamp_pwell   {nfet 0.42 1    1}
+    mirror        {nfet 1.7  0.25 2}
+    clamp_pwell   {nfet 0.6  2    1}
     ref_diode     {nfet 0.42 1    1}
     sink          {nfet 0.42 1    1}
-    clamp_nwell   {pfet 0.75 0.15 1}
+    clamp_nwell   {pfet 0.42 0.15 1}
 }
 
 # mim capacitors in um: w, l
 array set capacitor {
-    unit   {5.2 5.2}
-    double {7.35 7.35}
+    unit   {5.85 5.85}
+    double {8.27 8.27}
     kick   {2 2}
     bypass {24 24}
-    ramp   {15 15}
+    ramp   {12 12}
 }
 
 # well bypass capacitors from left to right: kind, top plate, bottom plate

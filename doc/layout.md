@@ -1,6 +1,6 @@
 # Ring core layout
 
-The ring core tileclock_ring is drawn by layout/tileclock_ring.tcl, a Magic script that places the kit's device generators (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1) and draws the wiring by hand. Every size comes from the tables at the top of the script, so a change of size in ip/ is one line there, and LVS against ip/ catches any drift. `make layout` writes build/layout/tileclock_ring.gds and the well table beside it, and `make pex` writes the completed netlist build/pex/tileclock_ring.spice that signoff simulates. The block is 114.3 by 97.2 um.
+The ring core tileclock_ring is drawn by layout/tileclock_ring.tcl, a Magic script that places the kit's device generators (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1) and draws the wiring by hand. Every size comes from the tables at the top of the script, so a change of size in ip/ is one line there, and LVS against ip/ catches any drift. `make layout` writes build/layout/tileclock_ring.gds and the well table beside it, and `make pex` writes the completed netlist build/pex/tileclock_ring.spice that signoff simulates. The block is 120.1 by 101.7 um (12 211 um2).
 
 ![ring layout](plots/ring_layout.png)
 
@@ -8,7 +8,7 @@ The plot is drawn from the GDS by scripts/layout_png.py (`make layout_png`).
 
 ## Floorplan
 
-The three cells stand in the middle of the block at a pitch of 13.6 um, and their band banks sit below them at a pitch of 20.8 um, the width that two double capacitors and two pairs of holders need side by side. Bank 2 lies under cell 2, and banks 1 and 3 lie 7.2 um further out. The footer and the supply and band spines are in a 13 um block on the left, with the start kick beside cell 1. The well bias generator is on the right, and the four well bypass capacitors fill the bottom row. From the top, a stage holds:
+The three cells stand in the middle of the block at a pitch of 13.6 um, and their band banks sit below them at a pitch of 22.4 um, the width that two double capacitors and two pairs of holders need side by side. Bank 2 lies under cell 2, and banks 1 and 3 lie 8.8 um further out. The footer and the supply and band spines are in a 13 um block on the left, with the start kick beside cell 1. The well bias generator is on the right, and the four well bypass capacitors fill the bottom row. From the top, a stage holds:
 
 | Row | Contents | Well |
 |---|---|---|
@@ -79,40 +79,27 @@ Figures from `make pex` at this version:
 
 | Junction | Area (um2) | Edge (um) | Kit at bias (fF) | Magic (fF) | Added (fF) |
 |---|---|---|---|---|---|
-| varactor well to substrate, each stage node | 37.5 | 25.1 | 13.70 | 4.50 | 9.20 |
-| vnw to substrate | 100.0 | 121.4 | 57.14 | 12.00 | 45.13 |
-| vpw to deep n-well (VDD) | 147.0 | 123.0 | 69.49 | 17.64 | 51.85 |
-| deep n-well to substrate | 278.0 | 134.5 | 92.36 | 33.36 | 59.01 |
-| holders' n-well to substrate | 76.2 | 126.4 | 55.01 | 9.15 | 45.87 |
+| varactor well to substrate, each stage node | 43.6 | 27.5 | 15.20 | 5.23 | 9.97 |
+| vnw to substrate | 111.2 | 126.4 | 59.86 | 13.34 | 46.53 |
+| vpw to deep n-well (VDD) | 243.3 | 130.8 | 95.38 | 29.19 | 66.19 |
+| deep n-well to substrate | 382.2 | 142.2 | 101.04 | 45.87 | 55.18 |
+| holders' n-well to substrate | 80.2 | 132.8 | 57.80 | 9.62 | 48.18 |
 | pull-ups' n-well to substrate | 338.2 | 75.1 | 46.48 | 40.59 | 5.89 |
 
 ## Stage node capacitance
 
-Each stage node's capacitance to every other net, summed over the capacitors of the completed netlist build/pex/tileclock_ring.spice, is given below. The previous layout (layout/tileclock_ring.tcl at commit 5bece44, the same device sizes) was measured by the same `make pex`.
+Each stage node's capacitance to every other net, summed over the capacitors of Magic's netlist (build/extracted/tileclock_ring.spice) and of the completed netlist (build/pex/tileclock_ring.spice) written by `make layout pex` at this version, is given below. The varactors and band capacitors are devices, not capacitors of the netlist, and are not in these sums.
 
-| Node | Magic, previous (fF) | Magic (fF) | Completed, previous (fF) | Completed (fF) | Completed less bottom plates, previous (fF) | Completed less bottom plates (fF) |
-|---|---|---|---|---|---|---|
-| s1p | 48.3 | 37.4 | 57.5 | 46.6 | 48.3 | 37.6 |
-| s1n | 46.6 | 36.6 | 55.8 | 45.8 | 46.7 | 36.8 |
-| s2p | 45.5 | 35.1 | 54.7 | 44.3 | 45.5 | 35.3 |
-| s2n | 46.6 | 35.5 | 55.8 | 44.7 | 46.6 | 35.7 |
-| s3p | 44.9 | 35.1 | 54.1 | 44.3 | 45.0 | 35.3 |
-| s3n | 45.8 | 35.5 | 55.0 | 44.7 | 45.9 | 35.7 |
-
-For s2p, Magic's figure splits as follows:
-
-| Towards | Previous (fF) | Now (fF) |
+| Node | Magic (fF) | Completed (fF) |
 |---|---|---|
-| VSS, with 4.5 fF of varactor well area | 13.4 | 9.8 |
-| the other five stage nodes | 12.4 | 8.7 |
-| the two bottom plates of its band bank | 9.1 | 9.0 |
-| vpw, vnw and FOOT | 5.4 | 4.1 |
-| VDD | 3.9 | 2.5 |
-| VC, the band pins and the rest | 1.3 | 1.1 |
+| s1p | 41.9 | 51.8 |
+| s1n | 41.1 | 51.1 |
+| s2p | 39.4 | 49.3 |
+| s2n | 39.8 | 49.8 |
+| s3p | 39.5 | 49.5 |
+| s3n | 40.0 | 50.0 |
 
-The completion adds 9.2 fF of varactor well junction to every node. Of the 35.3 fF that s2p carries with its bands off, 13.7 fF is that well and 21.6 fF is wiring, device fringe and the shared bus. A bus track is now 25 to 31 um long, and a node couples 1.9 to 2.4 fF to each of its bus neighbours. The coupling to the complementary node is 2.5 to 3.0 fF, and it counts twice in the ring.
-
-s1p also carries the start kick and its bottom-plate strip, and the longest bus track.
+The completion adds 10.0 fF of varactor well junction to every node. The main pair at 4.9 um and the wider band banks, which widen the column from 20.8 to 22.4 um and lengthen the bus, add about 4 fF a node against the layout of commit 093e50f (Magic 35.1 to 37.4 fF, completed 44.3 to 46.6 fF, same method). s1p also carries the start kick and its bottom-plate strip, and the longest bus track.
 
 The bottom-plate term (about 9 fF) lies inside the kit's capacitor cell. Magic counts the cell's own top metal 4 over its metal 3 bottom plate, although the mim top electrode lies between them. A lone 7.35 um cap_mim_m3_1 cell extracted by Magic carries 5.3 fF between its plates (about 5% of the capacitor). The term parallels the band capacitors, and a band that is off keeps it off the node, so the completion leaves it as Magic gives it.
 
