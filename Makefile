@@ -74,15 +74,19 @@ layout_png: build/layout/tileclock_ring.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/ring_layout.png
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges, and the
-# trim search over 20 mismatch samples; the tables are in build/crossings/*/spec and build/mismatch/spec
+# trim search over 20 mismatch samples; the tables are in $(CROSSINGS_OUT)/*/spec and $(MISMATCH_OUT)/spec.
+# The crossings take --samples 0 because the included limits hold duty_mismatch, which would otherwise
+# run 20 samples at each corner given.
 CROSSINGS := ff_hot_1v62,ss_cold_1v98,ss_cold_rc_low,ff_cold_rc_high
+CROSSINGS_OUT ?= build/crossings
+MISMATCH_OUT ?= build/mismatch
 .PHONY: crossings mismatch
 crossings: seq pex
 	status=0; \
-	signoff sim benches/crossings.toml trim d2s buf en_fall duty sleep wellbias --corner $(CROSSINGS) -j 2 --out build/crossings/ranges || status=1; \
-	signoff sim benches/crossings.toml d2s buf duty --corner sf,fs -j 2 --out build/crossings/skewed || status=1; \
-	signoff sim benches/crossings.toml macro --corner ff_cold_vc_0v2,ff_cold_vc_1v4 -j 2 --out build/crossings/band_ends || status=1; \
+	signoff sim benches/crossings.toml trim d2s buf en_fall duty sleep wellbias --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)/ranges || status=1; \
+	signoff sim benches/crossings.toml d2s buf duty --corner sf,fs --samples 0 -j 2 --out $(CROSSINGS_OUT)/skewed || status=1; \
+	signoff sim benches/crossings.toml macro --corner ff_cold_vc_0v2,ff_cold_vc_1v4 --samples 0 -j 2 --out $(CROSSINGS_OUT)/band_ends || status=1; \
 	exit $$status
 
 mismatch: seq pex
-	signoff sim benches/mismatch.toml trim --corner tt --samples 20 -j 2 --out build/mismatch
+	signoff sim benches/mismatch.toml trim --corner tt --samples 20 -j 2 --out $(MISMATCH_OUT)

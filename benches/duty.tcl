@@ -5,6 +5,7 @@ source [file join $root scripts trim.tcl]
 
 set vdd [spice::vdd]
 set targets {218.0 256.0 294.0}
+set trim::probes {vdd xanalog.xring.vnw xanalog.xring.vpw}
 
 set choice [trim::search]
 set band [dict get $choice band]
@@ -21,13 +22,13 @@ Cout out 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-save out
+save out vdd xanalog.xring.vnw xanalog.xring.vpw
 alter vband0 = [expr {($band & 1) ? $vdd : 0}]
 alter vband1 = [expr {($band & 2) ? $vdd : 0}]
 "
 set index 0
 foreach vc $vcs {
-    append body "alter vvc = $vc\ntran 20p 100n 0 20p\nwrdata duty_$index.txt v(out)\ndestroy all\n"
+    append body "alter vvc = $vc\ntran 20p 100n 0 20p\nwrdata duty_$index.txt v(out) v(vdd) v(xanalog.xring.vnw) v(xanalog.xring.vpw)\ndestroy all\n"
     incr index
 }
 append body .endc
@@ -44,5 +45,10 @@ foreach target $targets vc $vcs i {0 1 2} {
     lappend duties $duty
 }
 spice::figure duty_pct [measure::worst farthest:50 $duties]
+
+# forward well bias over every run of the bench, wakes included
+lassign [measure::well_bias_files [glob -directory $env(SIGNOFF_DIR) *.txt]] bias_max bias_file
+spice::note [format "largest forward well bias %.3f V, in %s" $bias_max $bias_file]
+spice::figure bias_max_v $bias_max
 
 spice::note [format "bench CPU: %.1f s" [spice::child_cpu]]

@@ -35,9 +35,13 @@ proc en_fall::circuit {enable state} {
     return [join $lines \n]
 }
 
-# the source time of clk rise number k, half way through the source's falling edge
+# the source times of clk rise and fall number k, half way through the source's edges
 proc en_fall::source_rise {k} {
     return [expr {$::start + $k * $::period + $::edge / 2.0}]
+}
+
+proc en_fall::source_fall {k} {
+    return [expr {$::start + ($k + 0.5) * $::period + $::edge / 2.0}]
 }
 
 # EN as PWL points from its level at 0 through the 50% points of its edges
@@ -81,8 +85,10 @@ proc en_fall::at {time values when} {
     error "en_fall: no sample at $when s"
 }
 
-# the EN fall at the pin against the nearest clk rise and the gate enable's fall, and the clk_gated pulses
-proc en_fall::judge {label wave} {
+# The EN fall at the pins against the clk edge of its window (the rise, where the clock gate's latch
+# closes, or the fall, where the gate latch closes), and the clk_gated pulses. The pulse of the clk
+# rise nearest to reference may pass or not; any pulse later than that is an error.
+proc en_fall::judge {label wave window reference} {
     set time [dict get $wave time]
     set th $::threshold
     set fall [lindex [measure::crossings $time [dict get $wave v(en)] $th fall] 0]
@@ -92,42 +98,51 @@ proc en_fall::judge {label wave} {
     if {[en_fall::at $time [dict get $wave v(ready)] $fall] < $th || [en_fall::at $time [dict get $wave v(xseq.gate_high)] $fall] < $th} {
         error "en_fall: $label: READY or the gate latch was low when EN fell"
     }
-    set rise [measure::nearest [measure::crossings $time [dict get $wave v(clk)] $th rise] $fall]
+    set clk_edge [measure::nearest [measure::crossings $time [dict get $wave v(clk)] $th $window] $fall]
+    set rise [measure::nearest [measure::crossings $time [dict get $wave v(clk)] $th rise] $reference]
     set gate [en_fall::first_after [measure::crossings $time [dict get $wave v(xseq.gate_enable)] $th fall] $fall]
     if {$gate eq ""} {
         error "en_fall: $label: the gate enable did not fall"
     }
 
-    # at most the pulse of the nearest rise, and none a period later
     set clk_gated [dict get $wave v(clk_gated)]
     set pulses [measure::pulses $time $clk_gated $th]
-    set after 0
     set passed 0
     foreach pulse $pulses {
         set begin [lindex $pulse 0]
         if {$begin > $rise + $::period / 2.0} {
             error "en_fall: $label: clk_gated passed a pulse a period after EN fell"
         }
-        if {$begin > $fall} {
-            incr after
-        }
-        if {$begin > $rise} {
+        if {$begin > $rise - $::period / 4.0} {
             set passed 1
         }
     }
-    # partial pulses: peak between 10% and 90% of VDD, or narrower than 40% of the period
-    set partial [expr {[measure::runts $pulses $::period $::vdd] + [measure::bumps $time $clk_gated $::vdd $th]}]
-    return [dict create lead [expr {$rise - $fall}] gate [expr {$gate - $rise}] after $after passed $passed partial $partial]
+    # runts cross half of VDD, but peak under 90% of it or last under 40% of the period; bumps rise
+    # over 10% of VDD and stay under half
+    set runts [measure::runts $pulses $::period $::vdd]
+    set bumps [measure::bumps $time $clk_gated $::vdd $th]
+    return [dict create lead [expr {$clk_edge - $fall}] gate [expr {$gate - $clk_edge}] passed $passed \
+        runts $runts partial [expr {$runts + $bumps}]]
 }
 
-# one ngspice run with a case for each lead of the EN fall at the source ahead of the first clk rise
-proc en_fall::cases {name leads state} {
+# One ngspice run with a case for each lead of the EN fall at the source ahead of the clk edge of the
+# window: rise 0, or fall 0 with the pulse of rise 1 as the one that may pass.
+proc en_fall::cases {name window leads state} {
+    if {$window eq "rise"} {
+        set edge [en_fall::source_rise 0]
+        set reference $edge
+        set stop [expr {[en_fall::source_rise 1] + 0.5 * $::period}]
+    } else {
+        set edge [en_fall::source_fall 0]
+        set reference [en_fall::source_rise 1]
+        set stop [expr {[en_fall::source_rise 2] + 0.5 * $::period}]
+    }
     set lines [list [en_fall::circuit [en_fall::enable 1 {}] $state] .control set\ wr_singlescale set\ wr_vecnames \
         "save clk en ring_en clk_gated ready xseq.gate_enable xseq.gate_high"]
     set index 0
     foreach lead $leads {
-        lappend lines "alter ven pwl = \[ [en_fall::enable 1 [list [expr {[en_fall::source_rise 0] - $lead}]]] \]"
-        lappend lines "tran 10p [expr {[en_fall::source_rise 1] + 0.5 * $::period}] 0 50p"
+        lappend lines "alter ven pwl = \[ [en_fall::enable 1 [list [expr {$edge - $lead}]]] \]"
+        lappend lines "tran 10p $stop 0 50p"
         lappend lines "wrdata ${name}_$index.txt v(clk) v(en) v(ring_en) v(clk_gated) v(ready) v(xseq.gate_enable) v(xseq.gate_high)"
         lappend lines "destroy all"
         incr index
@@ -137,10 +152,11 @@ proc en_fall::cases {name leads state} {
 
     set outcomes {}
     for {set i 0} {$i < $index} {incr i} {
-        set outcome [en_fall::judge "$name case $i" [en_fall::wave ${name}_$i.txt]]
-        spice::note [format "EN falls %+.4f ns ahead of the nearest clk rise: gate enable %+.3f ns from the rise, %s, %d partial" \
-            [expr {[dict get $outcome lead] * 1e9}] [expr {[dict get $outcome gate] * 1e9}] \
-            [expr {[dict get $outcome passed] ? "its pulse passed" : "no pulse"}] [dict get $outcome partial]]
+        set outcome [en_fall::judge "$name case $i" [en_fall::wave ${name}_$i.txt] $window $reference]
+        spice::note [format "EN falls %+.4f ns ahead of a clk %s: gate enable %+.3f ns from it, %s, %d runts, %d partial" \
+            [expr {[dict get $outcome lead] * 1e9}] $window [expr {[dict get $outcome gate] * 1e9}] \
+            [expr {[dict get $outcome passed] ? "the next pulse passed" : "no next pulse"}] \
+            [dict get $outcome runts] [dict get $outcome partial]]
         lappend outcomes $outcome
     }
     return $outcomes
@@ -168,11 +184,18 @@ tran 10p $sample [expr {$sample - 0.5e-9}] 50p
 wrdata en_fall_state.txt all
 .endc"
 spice::run en_fall_probe $body
-set outcome [en_fall::judge probe [en_fall::wave en_fall_probe.txt]]
+set outcome [en_fall::judge probe [en_fall::wave en_fall_probe.txt] rise [en_fall::source_rise 22]]
 set skew [expr {[dict get $outcome lead] - $probe_lead}]
 set reset_delay [expr {[dict get $outcome gate] + [dict get $outcome lead]}]
 spice::note [format "probe: the lead at the pins is %.0f ps over the source's, the gate enable falls %.0f ps after EN, %d partial pulses" \
     [expr {$skew * 1e12}] [expr {$reset_delay * 1e12}] [dict get $outcome partial]]
+
+# the clk inverter's fall delay less its rise delay at the pins, from the probe
+set probe_wave [en_fall::wave en_fall_probe.txt]
+set probe_clk [dict get $probe_wave v(clk)]
+set probe_time [dict get $probe_wave time]
+set rise_delay [expr {[measure::nearest [measure::crossings $probe_time $probe_clk $threshold rise] [en_fall::source_rise 21]] - [en_fall::source_rise 21]}]
+set fall_delay [expr {[measure::nearest [measure::crossings $probe_time $probe_clk $threshold fall] [en_fall::source_fall 21]] - [en_fall::source_fall 21]}]
 
 set state {}
 dict for {node value} [measure::last_row [measure::read_wrdata [spice::data en_fall_state.txt]]] {
@@ -181,56 +204,66 @@ dict for {node value} [measure::last_row [measure::read_wrdata [spice::data en_f
     }
 }
 
-# sweep in 10 ps steps over 0.15 ns either side of the lead at which the gate enable falls with the clk rise
-set centre [expr {$reset_delay - $skew}]
-set leads {}
-for {set k 15} {$k >= -15} {incr k -1} {
-    lappend leads [expr {$centre + $k * 10e-12}]
-}
-set outcomes [en_fall::cases en_fall_sweep $leads $state]
+# Sweep in 10 ps steps over 0.15 ns either side of the lead at which the gate enable falls with the
+# clk rise, and with the clk fall.
+set runts [dict get $outcome runts]
 set partial [dict get $outcome partial]
-set gates {}
-foreach outcome $outcomes {
-    lappend gates [dict get $outcome gate]
-    incr partial [dict get $outcome partial]
-}
-
-# A race shows as neighbouring cases of which one passes the pulse of the nearest clk rise and
-# the other does not. Its partial pulse lies within a few picoseconds, so each such step is halved
-# six times, down to 0.16 ps.
-set pairs {}
-for {set i 1} {$i < [llength $leads]} {incr i} {
-    set before [dict get [lindex $outcomes [expr {$i - 1}]] passed]
-    if {$before != [dict get [lindex $outcomes $i] passed]} {
-        lappend pairs [list [lindex $leads [expr {$i - 1}]] [lindex $leads $i] $before]
+set cases 0
+foreach window {rise fall} {
+    set centre [expr {$reset_delay - $skew - ($window eq "fall" ? $fall_delay - $rise_delay : 0.0)}]
+    set leads {}
+    for {set k 15} {$k >= -15} {incr k -1} {
+        lappend leads [expr {$centre + $k * 10e-12}]
     }
-}
-spice::note "[llength $pairs] steps where the pulse of the nearest clk rise starts or stops passing"
-for {set step 0} {$step < 6 && [llength $pairs] > 0} {incr step} {
-    set middles [lmap pair $pairs {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
-    set halves [en_fall::cases en_fall_halve_$step $middles $state]
-    set next {}
-    foreach pair $pairs middle $middles outcome $halves {
-        lassign $pair first second before
+    set outcomes [en_fall::cases en_fall_$window $window $leads $state]
+    incr cases [llength $leads]
+    set gates {}
+    foreach outcome $outcomes {
+        lappend gates [dict get $outcome gate]
+        incr runts [dict get $outcome runts]
         incr partial [dict get $outcome partial]
-        if {[dict get $outcome passed] == $before} {
-            lappend next [list $middle $second $before]
-        } else {
-            lappend next [list $first $middle $before]
+    }
+
+    # A race shows as neighbouring cases of which one passes the next pulse and the other does not.
+    # Its partial pulse lies within a few picoseconds, so each such step is halved six times, down
+    # to 0.16 ps.
+    set pairs {}
+    for {set i 1} {$i < [llength $leads]} {incr i} {
+        set before [dict get [lindex $outcomes [expr {$i - 1}]] passed]
+        if {$before != [dict get [lindex $outcomes $i] passed]} {
+            lappend pairs [list [lindex $leads [expr {$i - 1}]] [lindex $leads $i] $before]
         }
     }
-    set pairs $next
-}
+    spice::note "clk $window: [llength $pairs] steps where the next pulse starts or stops passing"
+    for {set step 0} {$step < 6 && [llength $pairs] > 0} {incr step} {
+        set middles [lmap pair $pairs {expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}}]
+        set halves [en_fall::cases en_fall_${window}_halve_$step $window $middles $state]
+        incr cases [llength $middles]
+        set next {}
+        foreach pair $pairs middle $middles outcome $halves {
+            lassign $pair first second before
+            incr runts [dict get $outcome runts]
+            incr partial [dict get $outcome partial]
+            if {[dict get $outcome passed] == $before} {
+                lappend next [list $middle $second $before]
+            } else {
+                lappend next [list $first $middle $before]
+            }
+        }
+        set pairs $next
+    }
 
-set earliest [measure::worst min $gates]
-set latest [measure::worst max $gates]
-if {$earliest > -0.12e-9 || $latest < 0.12e-9} {
-    error [format "en_fall: the gate enable falls %+.3f to %+.3f ns from the clk rise, short of 0.12 ns on a side" \
-        [expr {$earliest * 1e9}] [expr {$latest * 1e9}]]
+    set earliest [measure::worst min $gates]
+    set latest [measure::worst max $gates]
+    if {$earliest > -0.12e-9 || $latest < 0.12e-9} {
+        error [format "en_fall: the gate enable falls %+.3f to %+.3f ns from the clk %s, short of 0.12 ns on a side" \
+            [expr {$earliest * 1e9}] [expr {$latest * 1e9}] $window]
+    }
+    spice::note [format "clk %s: gate enable %+.3f to %+.3f ns from it" $window [expr {$earliest * 1e9}] [expr {$latest * 1e9}]]
 }
-spice::note [format "%d cases, gate enable %+.3f to %+.3f ns from the clk rise" \
-    [llength $leads] [expr {$earliest * 1e9}] [expr {$latest * 1e9}]]
+spice::note "$cases cases"
 
+spice::figure runt_pulses $runts
 spice::figure partial_pulses $partial
 
 spice::note [format "bench CPU: %.1f s" [spice::child_cpu]]

@@ -20,9 +20,9 @@ if {$fixed_vc} {
 }
 
 namespace eval macro {
-    variable supply_starts {0.0 0.6 0.9}
-    variable supply_start 0.0
+    variable wells {v(vdd) v(xtop.xanalog.xring.vnw) v(xtop.xanalog.xring.vpw)}
 }
+set trim::probes {vdd xanalog.xring.vnw xanalog.xring.vpw}
 
 # the latch that passes the gate enable to the clock gate (dlxtp, no reset)
 proc macro::gate_latch {} {
@@ -44,16 +44,11 @@ proc macro::gate_latch {} {
 # of the power-up picks the held one; a few nodes alone were not enough at ff_cold, where the
 # operating point fell back to gmin stepping and found the balanced point.
 #
-# power_up: VDD and the band pins ramp in 20 ns with EN low. The gate latch and its copy have no
-# reset, and the bench starts them at 1, so that the ring runs one cycle in sleep and has to clear
-# itself. No operating point holds the gate latch at 1 (the D2S output is high at the ring's balanced
-# point, which opens the latch), so a .nodeset cannot reach this state. The ramp alone leaves the
-# latch at 0 at the ff corners, so a current of up to 200 nA flows into its storage node, standing
-# for the mismatch that decides a latch's power-up state; it is zero once VDD is up. The ramp starts
-# from 0 V, or from 0.6 or 0.9 V where ngspice finds no operating point at zero supply (the well bias
-# generator at the ss corners). Those operating points did not converge with the current in place,
-# so from there it rises from zero over the first half of the ramp, and the cycle may already be
-# under way at the operating point.
+# power_up: a discharged chip, every node at 0 V (uic), with VDD, VC and the band pins ramping
+# together in 20 ns and EN low. The gate latch and its copy have no reset and power up in either
+# state, and no operating point holds the gate latch at 1. The bench brings it up at 1 through 2 fF
+# from its storage node to VDD, a wiring asymmetry about the size of the node's own gate load and four
+# times the least that did it at every corner tried (doc/failures/macro-power-up-state.md).
 proc macro::circuit {band vc enable start} {
     global ramp
     set vdd [spice::vdd]
@@ -65,7 +60,6 @@ proc macro::circuit {band vc enable start} {
         [spice::include build/seq/tileclock_seq.spice] \
         [spice::include ip/tileclock.spice] \
         "Rsupply vsupply vdd 1" \
-        "Vvc vc_source 0 $vc" \
         "Rvc vc_source vc 10k" \
         "Rband0 band0_source band0 1k" \
         "Rband1 band1_source band1 1k" \
@@ -77,19 +71,16 @@ proc macro::circuit {band vc enable start} {
     switch $start {
         held {
             variable state
-            lappend lines "Vsupply vsupply 0 $vdd" "Vband0 band0_source 0 $band0" "Vband1 band1_source 0 $band1"
+            lappend lines "Vsupply vsupply 0 $vdd" "Vvc vc_source 0 $vc" "Vband0 band0_source 0 $band0" \
+                "Vband1 band1_source 0 $band1"
             for {set i 0} {$i < [llength $state]} {incr i 20} {
                 lappend lines ".nodeset [join [lrange $state $i [expr {$i + 19}]]]"
             }
         }
         power_up {
-            variable supply_start
-            set start $supply_start
-            lappend lines "Vsupply vsupply 0 pwl(0 $start $ramp $vdd)" \
-                "Vband0 band0_source 0 pwl(0 [expr {$band0 * $start / $vdd}] $ramp $band0)" \
-                "Vband1 band1_source 0 pwl(0 [expr {$band1 * $start / $vdd}] $ramp $band1)"
-            set seed [expr {$start == 0.0 ? "200n" : 0}]
-            lappend lines "Iseed 0 $latch.a_560_47# pwl(0 $seed [expr {$ramp / 2.0}] 200n $ramp 200n [expr {$ramp + 100e-12}] 0)"
+            lappend lines "Vsupply vsupply 0 pwl(0 0 $ramp $vdd)" "Vvc vc_source 0 pwl(0 0 $ramp $vc)" \
+                "Vband0 band0_source 0 pwl(0 0 $ramp $band0)" "Vband1 band1_source 0 pwl(0 0 $ramp $band1)" \
+                "Cimbalance $latch.a_560_47# vdd 2f"
         }
         default {
             error "macro: unknown start $start"
@@ -144,32 +135,39 @@ proc macro::held {wave at vdd} {
     error "macro: no sample at [expr {$at * 1e9}] ns"
 }
 
+# transient from time 0; a power-up from a discharged chip takes no operating point
+proc macro::tran {start step stop} {
+    set line "tran $step $stop 0 $step"
+    if {$start eq "power_up"} {
+        append line " uic"
+    }
+    return $line
+}
+
+proc macro::save {} {
+    variable wells
+    return "save clk ready xtop.clk_int xtop.ring_en [regsub -all {v\(([^)]*)\)} $wells {\1}]"
+}
+
 # EN held low over the power-up; a second transient saves every node at the end
 proc macro::power_deck {band vc stop} {
+    variable wells
     set body [macro::circuit $band $vc "0 0 1 0" power_up]
-    append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave clk ready xtop.clk_int xtop.ring_en\n"
-    append body "tran 25p $stop 0 25p\nwrdata macro_power.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready)\ndestroy all\n"
-    append body "save all\ntran 25p $stop [expr {$stop - 1e-9}] 100p\nwrdata macro_state.txt all\n.endc"
+    append body "\n.control\nset wr_singlescale\nset wr_vecnames\n[macro::save]\n[macro::tran power_up 25p $stop]\n"
+    append body "wrdata macro_power.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready) $wells\ndestroy all\n"
+    append body "save all\n[macro::tran power_up 100p $stop]\nwrdata macro_state.txt all\n.endc"
     return $body
 }
 
 # Power-up with EN low. The gate latch at 1 raises ring_en through its copy, the ring runs, the first
 # clk_int rise clears the latch, and ring_en falls with clk_int. Returns the time after which
-# ring_en, clk_int and CLK stayed below 10% of VDD, and the CLK pulses after the ramp.
+# ring_en, clk_int and CLK stayed below 10% of VDD, and the CLK pulses over the whole record.
+# The kit's nfet_01v8 of W 0.42 um and L 20 um has no solution below about 50 mV of Vds at ss, so
+# ngspice cannot start a discharged chip that holds one (doc/failures/bias-ss-zero-supply.md).
 proc macro::power_up {band vc} {
-    global ramp
-    variable supply_starts
-    variable supply_start
     set vdd [spice::vdd]
     foreach stop {80e-9 500e-9} {
-        while {[catch {spice::run macro_power [macro::power_deck $band $vc $stop]} message]} {
-            set next [lsearch -exact $supply_starts $supply_start]
-            if {$next < 0 || $next == [llength $supply_starts] - 1} {
-                error $message
-            }
-            set supply_start [lindex $supply_starts [expr {$next + 1}]]
-            spice::note "power-up: no operating point ($message), the ramp starts from $supply_start V"
-        }
+        spice::run macro_power [macro::power_deck $band $vc $stop]
         set wave [macro::waves macro_power.txt]
         set time [dict get $wave time]
         if {[llength [measure::crossings $time [dict get $wave v(xtop.ring_en)] [expr {$vdd / 2.0}] rise]] == 0} {
@@ -183,16 +181,8 @@ proc macro::power_up {band vc} {
             }
         }
         if {$stop - $last >= 20e-9} {
-            set clk {}
-            set after {}
-            foreach t $time k [dict get $wave v(clk)] {
-                if {$t >= $ramp} {
-                    lappend after $t
-                    lappend clk $k
-                }
-            }
             variable state [macro::state macro_state.txt]
-            return [dict create held $last pulses [measure::pulses $after $clk [expr {$vdd / 2.0}]]]
+            return [dict create held $last pulses [measure::pulses $time [dict get $wave v(clk)] [expr {$vdd / 2.0}]]]
         }
         spice::note [format "power-up: ring_en, clk_int or CLK still high at %.1f ns" [expr {$last * 1e9}]]
     }
@@ -218,8 +208,9 @@ proc macro::wake {name band vc start rise stop} {
     set vdd [spice::vdd]
     set threshold [expr {$vdd / 2.0}]
     set body [macro::circuit $band $vc [macro::enable $vdd $rise] $start]
-    append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave clk ready xtop.clk_int xtop.ring_en vsupply#branch\n"
-    append body "tran 25p $stop 0 25p\nwrdata $name.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready) i(vsupply)\n.endc"
+    variable wells
+    append body "\n.control\nset wr_singlescale\nset wr_vecnames\n[macro::save] vsupply#branch\n"
+    append body "[macro::tran $start 25p $stop]\nwrdata $name.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready) i(vsupply) $wells\n.endc"
     spice::run $name $body
     set wave [macro::waves $name.txt]
     set time [dict get $wave time]
@@ -235,22 +226,25 @@ proc macro::wake {name band vc start rise stop} {
 
 # Power-up with the gate latch at 1, then a wake 20 ns after the ring has stopped. The wells are
 # still settling then, so this wake gives READY and runts but no frequency or settling figure.
+# CLK is judged against the supply at each instant, from its last low level before the end of the
+# ramp; pulses that end while VDD still ramps are left out.
 set power [macro::power_up $band $vc]
+set widths [lmap pulse [dict get $power pulses] {format "%.2f ns at %.2f ns" [expr {[lindex $pulse 1] * 1e9}] [expr {[lindex $pulse 0] * 1e9}]}]
+spice::note [format "power-up: the ring ran with EN low until %.2f ns, CLK pulses %s" \
+    [expr {[dict get $power held] * 1e9}] [expr {[llength $widths] ? [join $widths {, }] : "none"}]]
 set power_rise [expr {1e-9 * ceil(1e9 * ([dict get $power held] + 20e-9))}]
 set power_wave [macro::wake macro_power_wake $band $vc power_up $power_rise [expr {$power_rise + $record}]]
 macro::held $power_wave [expr {$power_rise - 0.1e-9}] $vdd
 set power_period [expr {1e-6 / [dict get $power_wave f_out]}]
 set power_ready [expr {([dict get $power_wave t_ready] - $power_rise) * 1e9}]
-set runts [macro::runts $power_wave $power_period $vdd $ramp]
-set widths [lmap pulse [dict get $power pulses] {format %.2f [expr {[lindex $pulse 1] * 1e9}]}]
+set runts [measure::supply_runts [dict get $power_wave time] [dict get $power_wave v(clk)] \
+    [dict get $power_wave v(vdd)] $power_period $ramp]
 if {[catch {measure::settle_ns [dict get $power_wave time] [dict get $power_wave v(xtop.clk_int)] $threshold $power_rise} power_settle]} {
     set power_settle "not settled"
 } else {
     set power_settle [format "settled in %.2f ns" $power_settle]
 }
-spice::note [format "power-up: the ring ran with EN low until %.2f ns, CLK pulses after the ramp %s" \
-    [expr {[dict get $power held] * 1e9}] [expr {[llength $widths] ? "[join $widths {, }] ns wide" : "none"}]]
-spice::note [format "wake at %.0f ns from the start of the ramp: READY %.2f ns, CLK %.3f MHz, %d runts from the end of the ramp, %s" \
+spice::note [format "wake at %.0f ns from the start of the ramp: READY %.2f ns, CLK %.3f MHz, %d runts, %s" \
     [expr {$power_rise * 1e9}] $power_ready [dict get $power_wave f_out] $runts $power_settle]
 
 # wake from the held state; VC is corrected on the macro itself while CLK is off 256 MHz by more than 0.3%
@@ -312,12 +306,12 @@ for {set k 0} {$k < 8} {incr k} {
 }
 set fall_stop [expr {$reference + $period + 20e-9}]
 set body [macro::circuit $band $vc [macro::enable $vdd $en_rise] held]
-append body "\n.control\nset wr_singlescale\nset wr_vecnames\nsave clk ready xtop.clk_int xtop.ring_en\n"
+append body "\n.control\nset wr_singlescale\nset wr_vecnames\n[macro::save]\n"
 set index 0
 foreach offset $offsets {
     set fall [expr {$reference + $offset}]
     append body "alter ven pwl = \[ [macro::enable $vdd $en_rise $fall] \]\n"
-    append body "tran 40p $fall_stop 0 40p\nwrdata macro_fall_$index.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready)\ndestroy all\n"
+    append body "tran 40p $fall_stop 0 40p\nwrdata macro_fall_$index.txt v(clk) v(xtop.clk_int) v(xtop.ring_en) v(ready) $macro::wells\ndestroy all\n"
     incr index
 }
 append body .endc
@@ -364,5 +358,13 @@ spice::figure supply_mw $supply_mw
 spice::figure band $band
 spice::figure vc_v $vc
 spice::figure en_fall_lockups $lockups
+
+# forward well bias over every run of the bench, supply ramp and wakes included
+set records [glob -directory $env(SIGNOFF_DIR) *.txt]
+lassign [measure::well_bias_files $records] bias_max bias_file
+spice::note [format "largest forward well bias %.3f V, in %s" $bias_max $bias_file]
+lassign [measure::well_bias_files [lsearch -all -inline -not -glob $records */macro_power*]] wake_bias wake_file
+spice::note [format "without the supply ramp: %.3f V, in %s" $wake_bias $wake_file]
+spice::figure bias_max_v $bias_max
 
 spice::note [format "bench CPU: %.1f s" [spice::child_cpu]]

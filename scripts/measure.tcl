@@ -442,3 +442,58 @@ proc measure::forward_bias {wave vdd vnw vpw} {
     }
     return $worst
 }
+
+# largest forward well bias over wrdata files; a file counts when it holds v(vdd) and the ring's
+# two well nodes (v(...xring.vnw) and v(...xring.vpw)). Returns the bias and the file's name.
+proc measure::well_bias_files {paths} {
+    set best {}
+    foreach path $paths {
+        set wave [measure::read_wrdata $path]
+        set names [dict keys $wave]
+        set nwell [lsearch -inline -glob $names {v(*xring.vnw)}]
+        set pwell [lsearch -inline -glob $names {v(*xring.vpw)}]
+        if {$nwell eq "" || $pwell eq "" || "v(vdd)" ni $names} {
+            continue
+        }
+        set bias [measure::forward_bias $wave v(vdd) $nwell $pwell]
+        if {$best eq "" || $bias > [lindex $best 0]} {
+            set best [list $bias [file tail $path]]
+        }
+    }
+    if {$best eq ""} {
+        measure::fail "none of [llength $paths] files holds v(vdd) and the ring's well nodes"
+    }
+    return $best
+}
+
+# Runts and bumps of v judged against the supply at each sample, from the last sample at or before
+# from at which v was at most 10% of the supply. A pulse under way at from is judged whole.
+proc measure::supply_runts {t v supply period from} {
+    measure::check_wave $t $v
+    measure::check_wave $t $supply
+    set start ""
+    foreach time $t value $v level $supply {
+        if {$time > $from} {
+            break
+        }
+        if {$level > 0 && $value <= 0.1 * $level} {
+            set start $time
+        }
+    }
+    if {$start eq ""} {
+        measure::fail "the signal is never low before [expr {$from * 1e9}] ns"
+    }
+    set times {}
+    set ratios {}
+    foreach time $t value $v level $supply {
+        if {$time >= $start} {
+            if {$level <= 0} {
+                measure::fail "no supply at [expr {$time * 1e9}] ns"
+            }
+            lappend times $time
+            lappend ratios [expr {$value / $level}]
+        }
+    }
+    set pulses [measure::pulses $times $ratios 0.5]
+    return [expr {[measure::runts $pulses $period 1.0] + [measure::bumps $times $ratios 1.0 0.5]}]
+}
