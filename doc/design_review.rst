@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of tileclock was reviewed before design work by readers who had only the specification and the plan. The table keeps each finding that held, with the fix taken and the test or run that covers it. Runs named here are benches of ``signoff/tileclock.toml``. A second reading of the plan gave the cases S1 and S2.
+The plan of tileclock was reviewed before design work by readers who had only the specification and the plan. The table keeps each finding that held, with the fix taken and the test or run that covers it. Runs named here are benches of ``signoff/tileclock.toml``. A second reading of the plan gave the cases S1 and S2. The F rows were found in the netlists, benches and clean-clone CI run of the first cut, and the W rows in a reading of the changed plan with short runs of the kit's junction models.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +76,64 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - EN falls 0.3 ns before clk_int rises. ring_en drops, the D2S starts to park, while the clock gate has already latched the old enable and passes a pulse a few hundred picoseconds long.
      - serious
      - A kit latch open while clk_int is high passes the gate enable to the clock gate, so GATE never moves near a rising edge. A second kit latch copies the clock gate's latch and keeps ring_en high until the gate has closed and clk_int is low again. An EN fall in a low phase now lets one more whole pulse through.
-     - Bench macro steps the EN fall over one whole period of clk_int and 0.3 ns ahead of a rising edge, and counts runts and lock-ups. benches/en_fall_sweep.sp steps it from 0.29 to 0.21 ns ahead of a rising edge in 10 ps steps on the gate netlist (make block BENCH=en_fall_sweep, outside CI).
+     - Bench macro steps the EN fall over one whole period of clk_int and 0.3 ns ahead of a rising edge, and counts runts and lock-ups. Bench en_fall steps it across the clock gate's window in 10 ps steps on the gate netlist at every corner (row en_fall).
    * - S2
      - The duty bench has no clock-tree buffers of the routed sequencer in the CLK path, whose skew adds to the 230 ps budget.
      - serious
      - Once the flow exists, the clk to clk_gated path is taken with its buffers and wire loads from the routed netlist into the duty and macro benches, inside the 230 ps budget.
      - Not built yet. Listed in signoff/pending.
+   * - F1
+     - No band covers 218 to 294 MHz at ss, 1.62 V and -40 C, where the cell stack runs in weak inversion and the ring's corner spread (about 4.0) exceeds what four bands cover.
+     - serious
+     - A forward bias of the load n-well (VNW below VDD) and of the main-pair p-well over deep n-well (VPW above VSS), set by a transistor generator inside tileclock_ring (doc/failures/ss-cold-band-coverage.md holds the attempts).
+     - Benches trim, macro and startup at every corner, and coverage in ``signoff/tileclock_ring.toml`` on the extracted ring. FIGURES_F1
+   * - F2
+     - The varactor wells' junction to the substrate was missing from the schematic, and the thin margins at ss_hot and ff_hot would not survive extraction.
+     - serious
+     - The ring is drawn, and every row that holds it is simulated on its extracted netlist with the missing well junctions added (see W5).
+     - Coverage, range_low and range_high on the extracted ring at every corner.
+   * - F3
+     - The gate latch and its copy in the sequencer have no reset, so with EN low a latch that powers up at 1 runs the ring for a cycle, and bench macro hid this with .ic on the latch.
+     - serious
+     - The latches stay without reset (see W1) and clear themselves within one cycle of clk_int.
+     - Bench macro powers the macro up from a discharged chip with EN low, brings the gate latch and its copy up at 1 without .ic, checks that the ring stops by itself and then wakes it from EN, counting runts over the whole record. FIGURES_F3 The Icarus reset test from each power-up state is not built yet and is listed in signoff/pending.
+   * - F4
+     - The wake step drives about 0.9 V of charge from the six stage nodes through the varactors into VC, which recovers with the 10 kOhm source.
+     - serious
+     - Not mended at the cause. Two attempts, a fixed capacitor of about 0.33 pF from RING_EN to VC, first on RING_EN itself and then behind two inverters, cut the wake at VC 1.4 V from about 30 to 10 to 12 ns at ss_hot, but made the wake at the 256 MHz point slower (29 to 32 ns against 15 ns), because near the operating point the varactors take little charge and a fixed capacitor overshoots. Both were taken out. The settle row is met without them, with the varactor grown only as far as the band-0 ratio at ff_hot needs (doc/failures/wake-vc-charge.md).
+     - settle_ns of bench macro, the worst of the wakes at VC 0.2 V, at the 256 MHz point and at VC 1.4 V, at every corner. FIGURES_F4
+   * - F5
+     - Bench sleep averages the current 300 to 400 ns after EN falls, while the held nodes still drift, so its figure is not the settled current.
+     - minor
+     - The short window stays in CI, since it is the pessimistic one.
+     - Bench sleep at every corner. FIGURES_F5
+   * - W1
+     - A reset of the gate latch and its copy from EN brings back the S1 runt.
+     - serious
+     - EN stays off those latches' reset pins.
+     - Bench en_fall steps the EN fall across the clock gate's window in 10 ps on the gate netlist at every corner, as the project's own row en_fall (partial pulses on clk_gated, at most 0). FIGURES_W1
+   * - W2
+     - The wake step knocks the well bias off through the main pair's and the loads' junctions, and a clamp of nanoamperes takes microseconds to recover.
+     - serious
+     - Each well has a 24 by 24 um MIM bypass capacitor (about 1.2 pF) to its own rail, and a 12 by 12 um one to the other rail, so that a supply ramp lifts each well by about 0.2 VDD at once and no further (doc/failures/well-ramp-kick-ff-cold.md).
+     - Bench macro prints bias_max_v, the largest forward bias of either well over its whole record, wakes included, held to 0.65 V at every corner by the row bias_wake, and bench duty prints it over the 20 mismatch samples (row bias_mismatch). FIGURES_W2
+   * - W3
+     - A junction clamped at a fixed current falls about 3 mV/K, so a bare clamp set for cold leaves ss_hot unbiased.
+     - serious
+     - The generator in ip/tileclock_bias.spice follows headroom, not a junction. A replica of a load over a main device, bodies on the wells, draws current only where their thresholds leave room under VDD, and a mirror of it pulls the p-well down against a pull-up of five l 20 um pfets in series, so the p-well rises where headroom is short (cold, slow) and falls to VSS where it is not. The n-well is pulled down from VDD by an nfet sink that mirrors a second chain of five l 20 um pfets into a diode, and rests where that current meets its clamp and the loads' junctions. Both wells have a clamp: a 0.6/2 um nfet diode on the p-well and a 0.42/0.15 um load-type pfet diode on the n-well, which hold them under 0.65 V (doc/failures/bias-ss-zero-supply.md and doc/failures/ss-cold-band-coverage.md).
+     - Bench wellbias prints VDD - VNW, VPW and the well currents at every corner. FIGURES_W3
+   * - W4
+     - The two coverage conditions of the first plan were not sufficient, since band 3 reaches down only to F x 218/(294 S).
+     - serious
+     - The bands are judged by the bound 294 (1 + m) <= F <= 294 S/(1 + m) with m = 3%, which the coverage margin of the chosen band measures directly.
+     - Bench trim prints margin_pct at every corner, and the goal on coverage in ``signoff/tileclock_ring.toml`` holds it to 3%. FIGURES_W4
+   * - W5
+     - Magic extracts the n-well as area capacitance only and the p-well over deep n-well at about a third, so the extracted ring would run some 9% fast.
+     - serious
+     - ``make pex`` adds the missing well junctions at the drawn areas and edges (scripts/ring_wells.tcl), and both configurations simulate that netlist (extracted = "path").
+     - The pex and lvs checks of ``signoff/tileclock_ring.toml``, and every bench that holds the ring. The per-well figures are in the ``make pex`` log and doc/layout.md.
+   * - W6
+     - The locked coverage row asks for 0% of margin, the plan for 3%.
+     - minor
+     - A goal of at least 3 on the worst coverage figure (spec.coverage) in ``signoff/tileclock_ring.toml``.
+     - The goals check of that configuration. FIGURES_W4
