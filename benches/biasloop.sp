@@ -52,5 +52,7 @@ if loop_max_db > 0
 else
   echo "pm_deg = 180"
 end
+* the analysis time, for the CPU table of make check
+rusage time
 .endc
 .end

@@ -2,6 +2,8 @@ tileclock phase noise at 1 MHz from .noise of one cell at mid-swing
 
 .param vcset=0.8 bit0=0 bit1=0
 .include ip/tileclock_ring.spice
+.include ip/tileclock_bias.spice
+.include ip/tileclock_band.spice
 
 * supplies and pins
 vsupply vsupply 0 {vdd}

@@ -101,5 +101,10 @@ echo "vnw_bias_wake_max_v = $&nw_peak"
 echo "vpw_bias_wake_max_v = $&pw_peak"
 echo "vnw_wake_step_mv = $&nw_step_mv"
 echo "vpw_wake_step_mv = $&pw_step_mv"
+* the larger of the two, for the row wells_bias
+let bias_max = max(nw_peak, pw_peak)
+echo "bias_wake_max_v = $&bias_max"
+* the analysis time, for the CPU table of make check
+rusage time
 .endc
 .end
