@@ -86,7 +86,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - No band covers 218 to 294 MHz at ss, 1.62 V and -40 C, where the cell stack runs in weak inversion and the ring's corner spread (about 4.0) exceeds what four bands cover.
      - serious
      - A forward bias of the load n-well (VNW below VDD) and of the main-pair p-well over deep n-well (VPW above VSS), set by a transistor generator inside tileclock_ring (doc/failures/ss-cold-band-coverage.md holds the attempts).
-     - Benches trim, macro and startup at every corner, and coverage in ``signoff/tileclock_ring.toml`` on the extracted ring. FIGURES_F1
+     - Benches trim, macro and startup at every corner, and coverage in ``signoff/tileclock_ring.toml`` on the extracted ring. In the CI run of this version: range_low at most 210.82 MHz (ff_hot), range_high at least 303.53 MHz (ss_cold), a coverage margin of at least 3.24% (ss_cold), main within 0.9% of 256 MHz and startup at most 26.19 ns (ss_cold), all on the extracted ring.
    * - F2
      - The varactor wells' junction to the substrate was missing from the schematic, and the thin margins at ss_hot and ff_hot would not survive extraction.
      - serious
@@ -96,37 +96,37 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The gate latch and its copy in the sequencer have no reset, so with EN low a latch that powers up at 1 runs the ring for a cycle, and bench macro hid this with .ic on the latch.
      - serious
      - The latches stay without reset (see W1) and clear themselves within one cycle of clk_int.
-     - Bench macro powers the macro up from a discharged chip with EN low, brings the gate latch and its copy up at 1 without .ic, checks that the ring stops by itself and then wakes it from EN, counting runts over the whole record. FIGURES_F3 The Icarus reset test from each power-up state is not built yet and is listed in signoff/pending.
+     - Bench macro powers the macro up from a discharged chip with EN low, brings the gate latch and its copy up at 1 without .ic, checks that the ring stops by itself and then wakes it from EN, counting runts over the whole record. In the CI run of this version: no runt and no lock-up at any corner. The Icarus reset test from each power-up state is not built yet and is listed in signoff/pending.
    * - F4
      - The wake step drives about 0.9 V of charge from the six stage nodes through the varactors into VC, which recovers with the 10 kOhm source.
      - serious
      - Not mended at the cause. Two attempts, a fixed capacitor of about 0.33 pF from RING_EN to VC, first on RING_EN itself and then behind two inverters, cut the wake at VC 1.4 V from about 30 to 10 to 12 ns at ss_hot, but made the wake at the 256 MHz point slower (29 to 32 ns against 15 ns), because near the operating point the varactors take little charge and a fixed capacitor overshoots. Both were taken out. The settle row is met without them, with the varactor grown only as far as the band-0 ratio at ff_hot needs (doc/failures/wake-vc-charge.md).
-     - settle_ns of bench macro, the worst of the wakes at VC 0.2 V, at the 256 MHz point and at VC 1.4 V, at every corner. FIGURES_F4
+     - settle_ns of bench macro, the worst of the wakes at VC 0.2 V, at the 256 MHz point and at VC 1.4 V, at every corner. In the CI run of this version: at most 30.03 ns (ss_hot) against 40 ns.
    * - F5
      - Bench sleep averages the current 300 to 400 ns after EN falls, while the held nodes still drift, so its figure is not the settled current.
      - minor
      - The short window stays in CI, since it is the pessimistic one.
-     - Bench sleep at every corner. FIGURES_F5
+     - Bench sleep at every corner. In the CI run of this version: at most 1.261 uA (ff_hot). The settled figure from a make target is not built, and is listed in signoff/pending; the datasheet says that its figure is the short window's.
    * - W1
      - A reset of the gate latch and its copy from EN brings back the S1 runt.
      - serious
      - EN stays off those latches' reset pins.
-     - Bench en_fall steps the EN fall across the clock gate's window in 10 ps on the gate netlist at every corner, as the project's own row en_fall (partial pulses on clk_gated, at most 0). FIGURES_W1
+     - Bench en_fall steps the EN fall across the clock gate's window in 10 ps on the gate netlist at every corner, as the project's own row en_fall (partial pulses on clk_gated, at most 0). In the CI run of this version: 0 at every corner.
    * - W2
      - The wake step knocks the well bias off through the main pair's and the loads' junctions, and a clamp of nanoamperes takes microseconds to recover.
      - serious
      - Each well has a 24 by 24 um MIM bypass capacitor (about 1.2 pF) to its own rail, and a 12 by 12 um one to the other rail, so that a supply ramp lifts each well by about 0.2 VDD at once and no further (doc/failures/well-ramp-kick-ff-cold.md).
-     - Bench macro prints bias_max_v, the largest forward bias of either well over its whole record, wakes included, held to 0.65 V at every corner by the row bias_wake, and bench duty prints it over the 20 mismatch samples (row bias_mismatch). FIGURES_W2
+     - Bench macro prints bias_max_v, the largest forward bias of either well over its whole record, wakes included, held to 0.65 V at every corner by the row bias_wake, and bench duty prints it over the 20 mismatch samples (row bias_mismatch). In the CI run of this version: bias_max_v at most 0.633 V (ss_cold), and 0.443 to 0.507 V over the 20 samples.
    * - W3
      - A junction clamped at a fixed current falls about 3 mV/K, so a bare clamp set for cold leaves ss_hot unbiased.
      - serious
      - The generator in ip/tileclock_bias.spice follows headroom, not a junction. A replica of a load over a main device, bodies on the wells, draws current only where their thresholds leave room under VDD, and a mirror of it pulls the p-well down against a pull-up of five l 20 um pfets in series, so the p-well rises where headroom is short (cold, slow) and falls to VSS where it is not. The n-well is pulled down from VDD by an nfet sink that mirrors a second chain of five l 20 um pfets into a diode, and rests where that current meets its clamp and the loads' junctions. Both wells have a clamp: a 0.6/2 um nfet diode on the p-well and a 0.42/0.15 um load-type pfet diode on the n-well, which hold them under 0.65 V (doc/failures/bias-ss-zero-supply.md and doc/failures/ss-cold-band-coverage.md).
-     - Bench wellbias prints VDD - VNW, VPW and the well currents at every corner. FIGURES_W3
+     - Bench wellbias prints VDD - VNW, VPW and the well currents at every corner. In the CI run of this version, VDD - VNW / VPW with the ring running: tt 0.470 / 0.115 V, ss_cold 0.618 / 0.578 V, ss_hot 0.253 / 0.022 V, ff_cold 0.560 / 0.299 V, ff_hot 0.252 / 0.014 V; the row wells_bias holds the largest of either, through a wake, to 0.65 V (at most 0.634 V, ss_cold).
    * - W4
      - The two coverage conditions of the first plan were not sufficient, since band 3 reaches down only to F x 218/(294 S).
      - serious
      - The bands are judged by the bound 294 (1 + m) <= F <= 294 S/(1 + m) with m = 3%, which the coverage margin of the chosen band measures directly.
-     - Bench trim prints margin_pct at every corner, and the goal on coverage in ``signoff/tileclock_ring.toml`` holds it to 3%. FIGURES_W4
+     - Bench trim prints margin_pct at every corner, and the goal on coverage in ``signoff/tileclock_ring.toml`` holds it to 3%. In the CI run of this version: at least 3.24% (ss_cold).
    * - W5
      - Magic extracts the n-well as area capacitance only and the p-well over deep n-well at about a third, so the extracted ring would run some 9% fast.
      - serious
@@ -136,4 +136,4 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The locked coverage row asks for 0% of margin, the plan for 3%.
      - minor
      - A goal of at least 3 on the worst coverage figure (spec.coverage) in ``signoff/tileclock_ring.toml``.
-     - The goals check of that configuration. FIGURES_W4
+     - The goals check of that configuration. In the CI run of this version: at least 3.24% (ss_cold).

@@ -105,17 +105,17 @@ The bottom-plate term (about 9 fF) lies inside the kit's capacitor cell. Magic c
 
 ## Tuning range
 
-Bench coverage on the completed extraction (signoff/tileclock_ring.toml, one run a corner) gives band 0 at tt from 172.1 to 369.0 MHz (tuning ratio 2.14), against 165.4 to 339.3 MHz (2.05) on the previous layout. The corners:
+Bench coverage on the completed extraction (signoff/tileclock_ring.toml, in the clean-clone CI run of this version) gives band 0 at tt from 213.3 to 454.0 MHz (tuning ratio 2.13). The corners, with the well bias of tileclock_bias in place:
 
-| Corner | Band 0, previous (MHz) | Band 0 (MHz) | Chosen band | Margin, previous (%) | Margin (%) |
+| Corner | Band 0 (MHz) | Band 3 (MHz) | Chosen band | Chosen band's range (MHz) | Margin (%) |
 |---|---|---|---|---|---|
-| tt | 165.4 to 339.3 | 172.1 to 369.0 | 0 | 15.4 | 21.0 |
-| ss_cold | 111.8 to 224.4 | 116.4 to 242.9 | 0 | -23.7 | -17.4 |
-| ss_hot | 111.0 to 219.7 | 115.6 to 238.6 | 0 | -25.3 | -18.8 |
-| ff_cold | 253.2 to 526.4 | 263.5 to 572.9 | 2 | 6.4 | 10.1 |
-| ff_hot | 284.7 to 505.1 | 298.4 to 549.4 | 2 | 4.0 | 0.5 |
+| tt | 213.3 to 454.0 | 130.9 to 195.3 | 1 | 176.3 to 316.3 | 7.58 |
+| ss_cold | 150.8 to 303.5 | 87.7 to 125.1 | 0 | 150.8 to 303.5 | 3.24 |
+| ss_hot | 145.2 to 304.3 | 84.1 to 121.2 | 0 | 145.2 to 304.3 | 3.52 |
+| ff_cold | 309.1 to 651.7 | 200.0 to 305.9 | 3 | 200.0 to 305.9 | 4.05 |
+| ff_hot | 332.6 to 654.7 | 210.8 to 310.3 | 3 | 210.8 to 310.3 | 3.29 |
 
-The slow corners still reach only 239 to 243 MHz in band 0, short of 294 MHz. At ff_hot the faster ring moves band 2's slow end up to 216.9 MHz, just under 218 MHz, so the bands are to be set again on this extraction. Runs: build/layout/cov_tt_before and build/layout/cov_corners_before (the previous layout's completed netlist given with -D completed=), build/layout/cov_tt and build/layout/cov_after.
+The goal of at least 3% holds at every corner; the slow corners are held by the top of band 0 and the fast ones by the bottom of band 3 (doc/failures/ss-cold-band-coverage.md, doc/failures/ff-hot-tuning-ratio.md).
 
 ## Sign-off
 
