@@ -5,7 +5,7 @@ source [file join $root scripts trim.tcl]
 
 set vdd [spice::vdd]
 set targets {218.0 256.0 294.0}
-set trim::probes {vdd xanalog.xring.vnw xanalog.xring.vpw}
+set trim::probes $trim::well_probes
 
 set choice [trim::search]
 set band [dict get $choice band]

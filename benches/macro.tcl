@@ -22,7 +22,7 @@ if {$fixed_vc} {
 namespace eval macro {
     variable wells {v(vdd) v(xtop.xanalog.xring.vnw) v(xtop.xanalog.xring.vpw)}
 }
-set trim::probes {vdd xanalog.xring.vnw xanalog.xring.vpw}
+set trim::probes $trim::well_probes
 
 # the latch that passes the gate enable to the clock gate (dlxtp, no reset)
 proc macro::gate_latch {} {

@@ -3,7 +3,7 @@ source [file join $root scripts measure.tcl]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts trim.tcl]
 
-set trim::probes {vdd xanalog.xring.vnw xanalog.xring.vpw}
+set trim::probes $trim::well_probes
 set choice [trim::search]
 spice::figure f_low_mhz [dict get $choice f_low_mhz]
 spice::figure f_high_mhz [dict get $choice f_high_mhz]

@@ -7,6 +7,8 @@ namespace eval trim {
     variable enable_edge 1.05e-9
     variable step 25p
     variable probes {}
+    # the supply and the ring's two well nodes inside tileclock_analog, for benches that record the well bias
+    variable well_probes {vdd xanalog.xring.vnw xanalog.xring.vpw}
 }
 
 # ring and D2S as in the macro, with the CLK buffer idle; RING_EN rises at 1 ns through a kit buffer
