@@ -56,7 +56,7 @@ All figures are from the clean-clone CI run of this version (`bash .ci/run`, whi
 | phase_noise_stretch (stretch) | at most -105 dBc/Hz | schematic cell | -103.32 dBc/Hz | | | missed, stretch |
 | model, seq_bench, seq_reset, flow_setup, flow_hold, flow_route | | | | | | not built yet, pending |
 
-bias_loop_pm is 180 deg at ss_cold, ss_hot and ff_hot, where the loop gain stays under 0 dB at every frequency because the p-well rests on its clamp or on VSS. The ring core has zero DRC errors and an LVS match in `signoff run signoff/tileclock_ring.toml`, which ends SIGNOFF PASS; signoff/tileclock.toml ends SIGNOFF OPEN with the items of signoff/pending. The whole CI run took 18 minutes on 8 cores. The table that `make check` prints after each configuration gives 93.4 CPU minutes of benches for signoff/tileclock.toml (duty 35.9, macro 33.0, en_fall 10.1) and 3.0 for signoff/tileclock_ring.toml; for a plain deck it counts the analysis time that ngspice reports for its last analysis only, so bench startup, which runs for about 3.7 minutes a corner, appears as 0.9 minutes in all.
+bias_loop_pm is 180 deg at ss_cold, ss_hot and ff_hot, where the loop gain stays under 0 dB at every frequency because the p-well rests on its clamp or on VSS. The ring core has zero DRC errors and an LVS match in `signoff run signoff/tileclock_ring.toml`, which ends SIGNOFF PASS; signoff/tileclock.toml ends SIGNOFF OPEN with the items of signoff/pending. The whole CI run took 18 minutes on 8 cores. The table that `make check` prints after each configuration gives 90.3 CPU minutes of benches for signoff/tileclock.toml (duty 35.4, macro 31.5, en_fall 9.7) and 3.1 for signoff/tileclock_ring.toml; for a plain deck it counts the analysis time that ngspice reports for its last analysis only, so bench startup, which runs for about 3.7 minutes a corner, appears as 1.0 minute in all.
 
 The open items, with their reasons, are in signoff/pending. The datasheet (doc/datasheet.md) has the curves and the well bias at each corner, doc/design_review.rst what each review finding is covered by, doc/crossings.md and doc/mismatch.md the runs outside CI, and doc/failures/ a note on each design failure with its cause and fix.
 
