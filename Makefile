@@ -16,8 +16,24 @@ build/seq/tileclock_seq.v: rtl/tileclock_seq.sv scripts/yosys_seq.tcl
 build/seq/tileclock_seq.spice: build/seq/tileclock_seq.v scripts/netlist_spice.tcl
 	tclsh scripts/netlist_spice.tcl $< $(KIT_SPICE) $@ rtl/tileclock_seq.sv
 
+# the sequencer through the stock ORFS flow, and its routed netlist with the SPEF wire loads
+FLOW_RESULTS := build/flow/results/sky130hd/tileclock_seq/base
+FLOW_SOURCES := rtl/tileclock_seq.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/keep.tcl flow/open.tcl
+.PHONY: flow
+all: flow
+check: flow
+
+flow: build/flow/tileclock_seq.spice
+
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
+	mkdir -p build/flow
+	flow/run.sh > build/flow/run.log 2>&1 || (tail -40 build/flow/run.log; exit 1)
+
+build/flow/tileclock_seq.spice: $(FLOW_RESULTS)/6_final.odb scripts/netlist_spice.tcl
+	tclsh scripts/netlist_spice.tcl $(FLOW_RESULTS)/6_final.v $(KIT_SPICE) $@ "rtl/tileclock_seq.sv by flow/run.sh" $(FLOW_RESULTS)/6_final.spef
+
 # the whole macro at typical
-macro: seq pex
+macro: flow pex
 	signoff sim signoff/tileclock.toml macro --corner tt
 
 test:
@@ -34,7 +50,7 @@ check: seq test
 	exit $$status
 
 clean:
-	rm -rf build/seq
+	rm -rf build/seq build/flow
 
 # datasheet plots from the last signoff run; needs matplotlib
 PYTHON ?= python3
@@ -44,7 +60,7 @@ plots:
 # one block bench at one corner, outside CI
 BENCH ?= ring
 CORNER ?= tt
-block: seq
+block: seq flow
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH)_$(CORNER)
 
 # the drawn ring core: its layout, and Magic's netlist completed with the well junctions
@@ -81,7 +97,7 @@ CROSSINGS := ff_hot_1v62,ss_cold_1v98,ss_cold_rc_low,ff_cold_rc_high
 CROSSINGS_OUT ?= build/crossings
 MISMATCH_OUT ?= build/mismatch
 .PHONY: crossings mismatch
-crossings: seq pex
+crossings: seq flow pex
 	status=0; \
 	signoff sim benches/crossings.toml trim d2s buf en_fall duty sleep wellbias --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSSINGS_OUT)/ranges || status=1; \
 	signoff sim benches/crossings.toml d2s buf duty --corner sf,fs --samples 0 -j 2 --out $(CROSSINGS_OUT)/skewed || status=1; \
@@ -90,3 +106,19 @@ crossings: seq pex
 
 mismatch: seq pex
 	signoff sim benches/mismatch.toml trim --corner tt --samples 20 -j 2 --out $(MISMATCH_OUT)
+
+# the model's table at every corner, build/model/tileclock_CORNER.tbl (about 3 CPU minutes a corner)
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+.PHONY: model-tables
+model-tables: flow pex
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/tileclock.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	    cp build/model/$$corner/spec/model/$$corner/tileclock_$$corner.tbl build/model/ || exit 1; \
+	done
+
+# the sleep current once the held nodes have stopped drifting, at the five corners (review item F5)
+SETTLED_OUT ?= build/sleep_settled
+.PHONY: sleep_settled
+sleep_settled: flow pex
+	signoff sim benches/crossings.toml sleep_settled --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(SETTLED_OUT)

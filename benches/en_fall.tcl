@@ -10,11 +10,27 @@ set start 2e-9
 
 namespace eval en_fall {}
 
+# The clock pins of the clock gate and of the gate latch sit behind the routed clock tree. The sweep
+# is timed at those pins, where the races are, not at the sequencer's clk pin.
+proc en_fall::clock_pins {} {
+    set chan [open [file join $::root build/flow/tileclock_seq.spice]]
+    set text [read $chan]
+    close $chan
+    if {![regexp -line {^x\S+\s+(\S+)\s+\S+\s.*\sclk_gated\s+sky130_fd_sc_hd__dlclkp_1\s*$} $text -> gate_clock]
+        || ![regexp -line {^x\S+\s+\S+\s+(\S+)\s.*\sgate_high\s+sky130_fd_sc_hd__dlxtp_1\s*$} $text -> latch_clock]} {
+        error "en_fall: the sequencer netlist has no clock gate onto clk_gated or no dlxtp latch onto gate_high"
+    }
+    return [dict create rise xseq.$gate_clock fall xseq.$latch_clock]
+}
+set clock_pins [en_fall::clock_pins]
+set vectors "v(clk) v(en) v(ring_en) v(clk_gated) v(ready) v(xseq.gate_enable) v(xseq.gate_high) v([dict get $clock_pins rise]) v([dict get $clock_pins fall])"
+set saved [regsub -all {v\(([^)]*)\)} $vectors {\1}]
+
 # sequencer gates with clk from a kit inverter and EN through 1 kOhm; the CLK buffer and the D2S enable are the loads
 proc en_fall::circuit {enable state} {
     set vdd [spice::vdd]
     set lines [list \
-        [spice::include build/seq/tileclock_seq.spice] \
+        [spice::include build/flow/tileclock_seq.spice] \
         "Vsupply vsupply 0 $vdd" \
         "Rsupply vsupply vdd 1" \
         "Vclock clock_in 0 pulse($vdd 0 $::start $::edge $::edge [expr {$::period / 2.0 - $::edge}] $::period)" \
@@ -59,7 +75,7 @@ proc en_fall::enable {high edges} {
 
 proc en_fall::wave {name} {
     set wave [measure::read_wrdata [spice::data $name]]
-    foreach key {time v(clk) v(en) v(ring_en) v(clk_gated) v(ready) v(xseq.gate_enable) v(xseq.gate_high)} {
+    foreach key [concat time $::vectors] {
         if {![dict exists $wave $key]} {
             error "en_fall: $name has no column $key"
         }
@@ -98,7 +114,8 @@ proc en_fall::judge {label wave window reference} {
     if {[en_fall::at $time [dict get $wave v(ready)] $fall] < $th || [en_fall::at $time [dict get $wave v(xseq.gate_high)] $fall] < $th} {
         error "en_fall: $label: READY or the gate latch was low when EN fell"
     }
-    set clk_edge [measure::nearest [measure::crossings $time [dict get $wave v(clk)] $th $window] $fall]
+    set pin [dict get $::clock_pins $window]
+    set clk_edge [measure::nearest [measure::crossings $time [dict get $wave v($pin)] $th $window] $fall]
     set rise [measure::nearest [measure::crossings $time [dict get $wave v(clk)] $th rise] $reference]
     set gate [en_fall::first_after [measure::crossings $time [dict get $wave v(xseq.gate_enable)] $th fall] $fall]
     if {$gate eq ""} {
@@ -138,12 +155,12 @@ proc en_fall::cases {name window leads state} {
         set stop [expr {[en_fall::source_rise 2] + 0.5 * $::period}]
     }
     set lines [list [en_fall::circuit [en_fall::enable 1 {}] $state] .control set\ wr_singlescale set\ wr_vecnames \
-        "save clk en ring_en clk_gated ready xseq.gate_enable xseq.gate_high"]
+        "save $::saved"]
     set index 0
     foreach lead $leads {
         lappend lines "alter ven pwl = \[ [en_fall::enable 1 [list [expr {$edge - $lead}]]] \]"
         lappend lines "tran 10p $stop 0 50p"
-        lappend lines "wrdata ${name}_$index.txt v(clk) v(en) v(ring_en) v(clk_gated) v(ready) v(xseq.gate_enable) v(xseq.gate_high)"
+        lappend lines "wrdata ${name}_$index.txt $::vectors"
         lappend lines "destroy all"
         incr index
     }
@@ -175,9 +192,9 @@ append body "
 .control
 set wr_singlescale
 set wr_vecnames
-save clk en ring_en clk_gated ready xseq.gate_enable xseq.gate_high
+save $saved
 tran 10p [en_fall::source_rise 24] 0 50p
-wrdata en_fall_probe.txt v(clk) v(en) v(ring_en) v(clk_gated) v(ready) v(xseq.gate_enable) v(xseq.gate_high)
+wrdata en_fall_probe.txt $vectors
 destroy all
 save all
 tran 10p $sample [expr {$sample - 0.5e-9}] 50p
@@ -187,15 +204,15 @@ spice::run en_fall_probe $body
 set outcome [en_fall::judge probe [en_fall::wave en_fall_probe.txt] rise [en_fall::source_rise 22]]
 set skew [expr {[dict get $outcome lead] - $probe_lead}]
 set reset_delay [expr {[dict get $outcome gate] + [dict get $outcome lead]}]
-spice::note [format "probe: the lead at the pins is %.0f ps over the source's, the gate enable falls %.0f ps after EN, %d partial pulses" \
+spice::note [format "probe: the lead at the clock gate's CLK is %.0f ps over the source's, the gate enable falls %.0f ps after EN, %d partial pulses" \
     [expr {$skew * 1e12}] [expr {$reset_delay * 1e12}] [dict get $outcome partial]]
 
-# the clk inverter's fall delay less its rise delay at the pins, from the probe
+# the delay of the clk fall to the gate latch less that of the clk rise to the clock gate, from the probe
 set probe_wave [en_fall::wave en_fall_probe.txt]
-set probe_clk [dict get $probe_wave v(clk)]
 set probe_time [dict get $probe_wave time]
-set rise_delay [expr {[measure::nearest [measure::crossings $probe_time $probe_clk $threshold rise] [en_fall::source_rise 21]] - [en_fall::source_rise 21]}]
-set fall_delay [expr {[measure::nearest [measure::crossings $probe_time $probe_clk $threshold fall] [en_fall::source_fall 21]] - [en_fall::source_fall 21]}]
+set rise_delay [expr {[measure::nearest [measure::crossings $probe_time [dict get $probe_wave v([dict get $clock_pins rise])] $threshold rise] [en_fall::source_rise 21]] - [en_fall::source_rise 21]}]
+set fall_delay [expr {[measure::nearest [measure::crossings $probe_time [dict get $probe_wave v([dict get $clock_pins fall])] $threshold fall] [en_fall::source_fall 21]] - [en_fall::source_fall 21]}]
+spice::note [format "clk source to the clock gate's CLK %.0f ps (rise), to the gate latch's GATE %.0f ps (fall)" [expr {$rise_delay * 1e12}] [expr {$fall_delay * 1e12}]]
 
 set state {}
 dict for {node value} [measure::last_row [measure::read_wrdata [spice::data en_fall_state.txt]]] {

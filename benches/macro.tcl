@@ -26,7 +26,7 @@ set trim::probes $trim::well_probes
 
 # the latch that passes the gate enable to the clock gate (dlxtp, no reset)
 proc macro::gate_latch {} {
-    set chan [open [file join $::root build/seq/tileclock_seq.spice]]
+    set chan [open [file join $::root build/flow/tileclock_seq.spice]]
     set text [read $chan]
     close $chan
     if {![regexp -line {^(x\S+)\s.*\sgate_high\s+sky130_fd_sc_hd__dlxtp_1\s*$} $text -> latch]} {
@@ -57,7 +57,7 @@ proc macro::circuit {band vc enable start} {
     set band1 [expr {($band & 2) ? $vdd : 0}]
     set lines [list \
         [spice::include ip/tileclock_analog.spice] \
-        [spice::include build/seq/tileclock_seq.spice] \
+        [spice::include build/flow/tileclock_seq.spice] \
         [spice::include ip/tileclock.spice] \
         "Rsupply vsupply vdd 1" \
         "Rvc vc_source vc 10k" \

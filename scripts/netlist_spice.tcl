@@ -1,11 +1,53 @@
-# usage: tclsh scripts/netlist_spice.tcl netlist.v kit.spice out.spice source.sv
+# usage: tclsh scripts/netlist_spice.tcl netlist.v kit.spice out.spice source [routed.spef]
+# Without a SPEF every net gets the flat estimate below.
 
-lassign $argv verilog_path kit_path spice_path source_path
+lassign $argv verilog_path kit_path spice_path source_path spef_path
 set wire_cap 2f
 
 proc fail {message} {
   puts stderr "netlist_spice: $message"
   exit 1
+}
+
+# total capacitance of each net in pF, and the largest sum of resistances on one net
+proc spef_loads {path} {
+  set handle [open $path r]
+  set text [read $handle]
+  close $handle
+  if {![regexp -line {^\*C_UNIT 1 PF$} $text] || ![regexp -line {^\*R_UNIT 1 OHM$} $text]} {
+    fail "$path is not in pF and Ohm"
+  }
+  set names {}
+  set loads {}
+  set largest 0.0
+  set section ""
+  set net ""
+  foreach line [split $text \n] {
+    if {[regexp {^\*(\d+)\s+(\S+)$} $line -> index name]} {
+      dict set names $index [regsub -all {[^A-Za-z0-9_]} [string map {\\ ""} $name] _]
+    } elseif {[regexp {^\*D_NET\s+\*(\d+)\s+(\S+)} $line -> index cap]} {
+      if {![dict exists $names $index]} {
+        fail "net *$index of $path has no name"
+      }
+      set net [dict get $names $index]
+      dict set loads $net $cap
+      set sum 0.0
+    } elseif {$net ne "" && [regexp {^\d+\s+\S+\s+\S+\s+([0-9.eE+-]+)\s*$} $line -> value] && $section eq "res"} {
+      set sum [expr {$sum + $value}]
+    } elseif {[regexp {^\*(CONN|CAP|RES)} $line -> part]} {
+      set section [string tolower $part]
+    } elseif {[regexp {^\*END} $line]} {
+      if {$net ne ""} {
+        set largest [expr {max($largest, $sum)}]
+      }
+      set net ""
+      set section ""
+    }
+  }
+  if {[dict size $loads] == 0} {
+    fail "no nets in $path"
+  }
+  return [list $loads $largest]
 }
 
 # kit port order
@@ -38,6 +80,10 @@ foreach statement [split $body ";"] {
   if {![regexp {^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*)\)\s*$} $statement -> cell name pins]} {
     continue
   }
+  # fill and tap cells have no function
+  if {[regexp {^sky130_fd_sc_hd__(fill|tapvpwrvgnd)_} $cell]} {
+    continue
+  }
   if {![info exists kit_ports($cell)]} {
     fail "cell $cell not in $kit_path"
   }
@@ -46,7 +92,10 @@ foreach statement [split $body ";"] {
     if {[regexp {'} $net]} {
       fail "constant $net on $name.$pin"
     }
-    dict set connection $pin $net
+    if {$net eq ""} {
+      continue
+    }
+    dict set connection $pin [regsub -all {[^A-Za-z0-9_]} $net _]
   }
   set nodes {}
   foreach port $kit_ports($cell) {
@@ -54,7 +103,7 @@ foreach statement [split $body ";"] {
       lappend nodes [dict get $connection $port]
     } else {
       # unused outputs (the tie cell's LO) get a private node
-      lappend nodes "unconnected_${name}_$port"
+      lappend nodes "unconnected_[regsub -all {[^A-Za-z0-9_]} $name _]_$port"
     }
   }
   lappend instances [list $name $nodes $cell]
@@ -78,18 +127,32 @@ puts $handle ""
 puts $handle ".subckt $top clk en ring_en clk_gated ready VDD VSS"
 foreach instance $instances {
   lassign $instance name nodes cell
-  set name [string map {_ ""} $name]
+  set name [regsub -all {[^A-Za-z0-9]} $name ""]
   if {[string is integer -strict $name]} {
     set name "u$name"
   }
   puts $handle "x$name [join $nodes] $cell"
 }
 puts $handle ""
-puts $handle "* wire estimates"
-set index 0
-foreach net [lsort [dict keys $nets]] {
-  puts $handle "cwire$index $net VSS $wire_cap"
-  incr index
+if {$spef_path eq ""} {
+  puts $handle "* wire estimates"
+  set index 0
+  foreach net [lsort [dict keys $nets]] {
+    puts $handle "cwire$index $net VSS $wire_cap"
+    incr index
+  }
+} else {
+  lassign [spef_loads $spef_path] loads resistance
+  puts $handle "* routed wire loads from [file tail $spef_path], coupling to ground"
+  puts $handle [format "* wire resistance left out, at most %.0f Ohm on a net" $resistance]
+  set index 0
+  foreach net [lsort [dict keys $nets]] {
+    if {![dict exists $loads $net]} {
+      fail "net $net not in $spef_path"
+    }
+    puts $handle [format "cwire%d %s VSS %.3ff" $index $net [expr {[dict get $loads $net] * 1e3}]]
+    incr index
+  }
 }
 puts $handle ".ends"
 close $handle

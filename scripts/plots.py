@@ -35,6 +35,28 @@ def curve(text):
     return int(found.group(1)), vcs, freqs
 
 
+def model_table(run, corner):
+    path = run / "spec" / "model" / corner / f"tileclock_{corner}.tbl"
+    if not path.exists():
+        sys.exit(f"plots: {path} is missing")
+    points = {}
+    for line in path.read_text().split("\n"):
+        fields = line.split("#")[0].split()
+        if fields and fields[0] == "f":
+            band, vc, mhz = int(fields[1]), float(fields[2]), float(fields[3])
+            points.setdefault(band, []).append((vc, mhz))
+    if sorted(points) != [0, 1, 2, 3]:
+        sys.exit(f"plots: {path} does not hold four bands")
+    return points
+
+
+def duty_points(text):
+    found = re.findall(r"^band \d, VC [\d.]+ V: ([\d.]+) MHz \(target \d+\), duty ([\d.]+) %", text, re.M)
+    if len(found) != 3:
+        sys.exit("plots: the duty log has no three duty points")
+    return [(float(mhz), float(duty)) for mhz, duty in found]
+
+
 def wrdata(path):
     lines = path.read_text().split("\n")
     names = lines[0].split()
@@ -84,6 +106,36 @@ def main():
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / "tuning.png")
+    plt.close(figure)
+
+    # every band's tuning curve at every corner, from the model tables
+    figure, panels = plt.subplots(1, len(CORNERS), figsize=(10, 3.2), dpi=100, sharey=True)
+    for panel, corner in zip(panels, CORNERS):
+        panel.axhspan(*WINDOW, color="0.85")
+        for band, points in sorted(model_table(run, corner).items()):
+            panel.plot(*zip(*points), marker=".", color=f"C{band}", label=f"band {band}")
+        panel.set_title(corner, fontsize=9)
+        panel.set_xlabel("VC (V)")
+    panels[0].set_ylabel("clk_int frequency (MHz)")
+    panels[-1].legend(fontsize=7)
+    figure.suptitle("Tuning curves of the four bands (bench model tables)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "bands.png")
+    plt.close(figure)
+
+    # duty cycle against frequency in the chosen band
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.axhspan(42, 58, color="0.9", label="42 to 58%")
+    for corner in CORNERS:
+        points = duty_points(command_log(run, "duty", corner))
+        axes.plot(*zip(*points), marker="o", label=corner)
+    axes.set_xlabel("CLK frequency (MHz)")
+    axes.set_ylabel("CLK duty cycle (%)")
+    axes.set_ylim(40, 60)
+    axes.set_title("Duty cycle into 0.5 pF (bench duty)")
+    axes.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(out / "duty.png")
     plt.close(figure)
 
     # wake from EN at typical

@@ -11,10 +11,11 @@ namespace eval trim {
     variable well_probes {vdd xanalog.xring.vnw xanalog.xring.vpw}
 }
 
-# ring and D2S as in the macro, with the CLK buffer idle; RING_EN rises at 1 ns through a kit buffer
-proc trim::core {} {
+# ring and D2S as in the macro, with the CLK buffer idle; RING_EN rises at 1 ns through a kit buffer.
+# An inverter and 10 fF stand in for the sequencer's clock pins unless the caller adds the sequencer.
+proc trim::core {{sequencer_load 1}} {
     set vdd [spice::vdd]
-    return [join [list \
+    set lines [list \
         [spice::include ip/tileclock_analog.spice] \
         [spice::load tileclock_d2s] \
         [spice::load tileclock_buf] \
@@ -28,9 +29,11 @@ proc trim::core {} {
         "Rband1 band1_source band1 1k" \
         "Venable enable 0 pulse(0 $vdd 1n 100p 100p 1 2)" \
         "Xenable enable 0 0 vdd vdd ring_en sky130_fd_sc_hd__buf_2" \
-        "Xanalog vc band0 band1 ring_en clk 0 clk_out vdd 0 tileclock_analog" \
-        "Xload clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2" \
-        "Cload clk 0 10f"] \n]
+        "Xanalog vc band0 band1 ring_en clk 0 clk_out vdd 0 tileclock_analog"]
+    if {$sequencer_load} {
+        lappend lines "Xload clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2" "Cload clk 0 10f"
+    }
+    return [join $lines \n]
 }
 
 # one wake from RING_EN for each {band vc}; returns a dict per point with f_mhz and settle_ns
