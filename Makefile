@@ -23,7 +23,9 @@ FLOW_SOURCES := rtl/tileclock_seq.sv flow/run.sh flow/config.mk flow/constraint.
 all: flow
 check: flow
 
-flow: build/flow/tileclock_seq.spice
+KIT_TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+flow: build/flow/tileclock_seq.spice build/flow/tileclock_clock_path.spice
 
 $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
 	mkdir -p build/flow
@@ -31,6 +33,10 @@ $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
 
 build/flow/tileclock_seq.spice: $(FLOW_RESULTS)/6_final.odb scripts/netlist_spice.tcl
 	tclsh scripts/netlist_spice.tcl $(FLOW_RESULTS)/6_final.v $(KIT_SPICE) $@ "rtl/tileclock_seq.sv by flow/run.sh" $(FLOW_RESULTS)/6_final.spef
+
+# the clk to clk_gated path alone, for the duty bench
+build/flow/tileclock_clock_path.spice: build/flow/tileclock_seq.spice scripts/clock_path.tcl
+	tclsh scripts/clock_path.tcl $< $(KIT_SPICE) $(KIT_TT_LIB) $@
 
 # the whole macro at typical
 macro: flow pex

@@ -497,3 +497,29 @@ proc measure::supply_runts {t v supply period from} {
     set pulses [measure::pulses $times $ratios 0.5]
     return [expr {[measure::runts $pulses $period 1.0] + [measure::bumps $times $ratios 1.0 0.5]}]
 }
+
+# mean delay of each edge of an output after the last edge of the same sense at the input, for
+# output edges after from; used for the rise and fall delay of a clock path
+proc measure::edge_delay {t input output threshold edge from} {
+    set sources [measure::crossings $t $input $threshold $edge]
+    set delays {}
+    foreach crossing [measure::crossings $t $output $threshold $edge] {
+        if {$crossing < $from} {
+            continue
+        }
+        set before ""
+        foreach source $sources {
+            if {$source >= $crossing} {
+                break
+            }
+            set before $source
+        }
+        if {$before ne ""} {
+            lappend delays [expr {$crossing - $before}]
+        }
+    }
+    if {[llength $delays] < 3} {
+        measure::fail "[llength $delays] $edge edges of the output after $from s, at least 3 are needed"
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+}
