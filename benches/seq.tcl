@@ -59,9 +59,10 @@ proc seq::value {text name log} {
     return [lindex $values 1]
 }
 
-# table at the corner, from ring and D2S transistor runs
+# Table at the corner, from ring and D2S transistor runs. The testbenches need one running band,
+# so the table holds band 1 alone, the band chosen at typical.
 set table [file join $seq::dir tileclock.tbl]
-set built [model::build_table $table]
+set built [model::build_table $table {1}]
 set band [dict get $built choice]
 spice::note [format "table %s: band %d, wake %.3f ns" $table $band [dict get $built wake_ns]]
 

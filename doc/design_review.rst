@@ -31,7 +31,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - With reset only through clocked steps, no register leaves X while EN is low.
      - serious
      - EN low resets every register asynchronously, and ring_en is EN or clk_int, so a high phase in flight finishes whole.
-     - Bench macro, with EN falling at eight points across one period and 0.3 ns ahead of a rising edge. The Icarus reset test is not built yet and is listed in signoff/pending.
+     - Bench macro, with EN falling at eight points across one period and 0.3 ns ahead of a rising edge. The reset test of bench seq (row seq_reset) starts every register from X in Icarus, holds EN low, and counts X or Z outputs from 40 ns on: 0 in the CI run of this version.
    * - R5
      - With the D2S on the EN pin, sleep entry cuts the last pulse and locks the synchroniser up with the core on.
      - serious
@@ -46,7 +46,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - Wiring the double capacitor to the wrong switch only swaps two codes, so the planted fault could not be caught.
      - serious
      - The planted slip draws the double capacitor as a unit, so band 3 is missing.
-     - The fault entry, planted once the range rows pass at every corner. Not built yet and listed in signoff/pending.
+     - The fault entry tests/faults/band_double_as_unit.patch (the double drawn with the area of a unit, in the layout and the schematic), which range_low catches at ff_cold and ff_hot, where band 3 is chosen, in the faults check of ``signoff/tileclock.toml``.
    * - R8
      - The CPU estimate of CI was low.
      - serious
@@ -56,7 +56,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The flow timed the wrong Liberty corners.
      - minor
      - Setup at both slow libraries, hold at both fast libraries, 5% derate.
-     - The flow bench, not built yet and listed in signoff/pending.
+     - Bench flow (rows flow_setup and flow_hold) times the routed sequencer at ss_n40C_1v60 and ss_100C_1v60 for setup and at ff_n40C_1v95 and ff_100C_1v95 for hold, with a derate of 0.95 early and 1.05 late. In the CI run of this version: 0.192 ns of setup and 0.211 ns of hold slack.
    * - R10
      - READY rose one period before the first CLK pulse.
      - minor
@@ -81,7 +81,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The duty bench has no clock-tree buffers of the routed sequencer in the CLK path, whose skew adds to the 230 ps budget.
      - serious
      - Once the flow exists, the clk to clk_gated path is taken with its buffers and wire loads from the routed netlist into the duty and macro benches, inside the 230 ps budget.
-     - Not built yet. Listed in signoff/pending.
+     - Benches macro, sleep and en_fall hold the routed sequencer (``make flow``, the kit cells with the routed wire loads of the flow's SPEF), and bench duty its clk to clk_gated path (scripts/clock_path.tcl). In the CI run of this version the path's rise delay less its fall delay is -62 ps (ss_cold) to +5 ps (ss_hot) over the corners and -27 to -4 ps over the 20 samples, inside the 70 ps of the inverters and clock gate, and duty is 50.39 to 52.99% at the corners and 47.89 to 53.28% over the samples.
    * - F1
      - No band covers 218 to 294 MHz at ss, 1.62 V and -40 C, where the cell stack runs in weak inversion and the ring's corner spread (about 4.0) exceeds what four bands cover.
      - serious
@@ -96,7 +96,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The gate latch and its copy in the sequencer have no reset, so with EN low a latch that powers up at 1 runs the ring for a cycle, and bench macro hid this with .ic on the latch.
      - serious
      - The latches stay without reset (see W1) and clear themselves within one cycle of clk_int.
-     - Bench macro powers the macro up from a discharged chip with EN low, brings the gate latch and its copy up at 1 without .ic, checks that the ring stops by itself and then wakes it from EN, counting runts over the whole record. In the CI run of this version: no runt and no lock-up at any corner. The Icarus reset test from each power-up state is not built yet and is listed in signoff/pending.
+     - Bench macro powers the macro up from a discharged chip with EN low, brings the gate latch and its copy up at 1 without .ic, checks that the ring stops by itself and then wakes it from EN, counting runts over the whole record. In the CI run of this version: no runt and no lock-up at any corner. The reset test of bench seq runs all eight power-up states of the three latches without reset, and its testbench powers up with all three at 1: no X or Z output from 40 ns after EN low, and at most one whole CLK pulse.
    * - F4
      - The wake step drives about 0.9 V of charge from the six stage nodes through the varactors into VC, which recovers with the 10 kOhm source.
      - serious
@@ -106,7 +106,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - Bench sleep averages the current 300 to 400 ns after EN falls, while the held nodes still drift, so its figure is not the settled current.
      - minor
      - The short window stays in CI, since it is the pessimistic one.
-     - Bench sleep at every corner. In the CI run of this version: at most 1.261 uA (ff_hot). The settled figure from a make target is not built, and is listed in signoff/pending; the datasheet says that its figure is the short window's.
+     - Bench sleep at every corner, and ``make sleep_settled``, which runs the same circuit to 20 us and averages 19 to 20 us: 0.429 uA at tt, 0.206 at ss_cold, 0.264 at ss_hot, 0.800 at ff_cold and 1.151 uA at ff_hot, against 0.577 to 1.263 uA in the short window of the same run. The current has stopped drifting by 5 us, within 0.01 uA of the 20 us figure at every corner.
    * - W1
      - A reset of the gate latch and its copy from EN brings back the S1 runt.
      - serious

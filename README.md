@@ -29,36 +29,42 @@ The ring is a three-stage dual-delay-path ring of self-biased pseudo-differentia
 
 ## Results
 
-All figures are from the clean-clone CI run of this version (`bash .ci/run`, which runs `make check`: `signoff run signoff/tileclock.toml` and `signoff run signoff/tileclock_ring.toml`). The ring core is simulated from its drawn layout: Magic's extraction completed with the well junctions by `make pex` (build/pex/tileclock_ring.spice). The D2S, the CLK buffer and the sequencer are not drawn and are simulated from ip/ and from the Yosys netlist of the kit cells, so signoff labels every row of signoff/tileclock.toml "schematic"; the rows of signoff/tileclock_ring.toml, which hold the ring with its D2S load alone, are labelled "layout". No figure comes from the model yet. "Worst" is the worst of the five corners (tt; ss_cold and ss_hot at 1.62 V, -40 and 125 C; ff_cold and ff_hot at 1.98 V, -40 and 125 C), or of the 20 mismatch samples at tt.
+All figures are from the clean-clone CI run of this version (`bash .ci/run`, which runs `make check`: `signoff run signoff/tileclock.toml` and `signoff run signoff/tileclock_ring.toml`). The ring core is simulated from its drawn layout: Magic's extraction completed with the well junctions by `make pex` (build/pex/tileclock_ring.spice). The D2S and the CLK buffer are not drawn and come from ip/, and the sequencer is its routed netlist from the flow (`make flow`), so signoff labels the transistor rows of signoff/tileclock.toml "schematic"; the rows of signoff/tileclock_ring.toml, which hold the ring with its D2S load alone, are labelled "layout". "Worst" is the worst of the five corners (tt; ss_cold and ss_hot at 1.62 V, -40 and 125 C; ff_cold and ff_hot at 1.98 V, -40 and 125 C), or of the 20 mismatch samples at tt.
 
 | Row | Limit | Source | tt | Worst (corner) | Margin | Status |
 |---|---|---|---|---|---|---|
-| main_tt: CLK frequency after READY | 253.44 to 258.56 MHz | extracted ring | 255.84 MHz | | | met |
-| main: the same at every corner | 253.44 to 258.56 MHz | extracted ring | 255.84 MHz | 255.69 MHz (ff_cold) | 0.9% to the edge | met |
+| main_tt: CLK frequency after READY | 253.44 to 258.56 MHz | extracted ring | 255.81 MHz | | | met |
+| main: the same at every corner | 253.44 to 258.56 MHz | extracted ring | 255.81 MHz | 255.68 MHz (ff_cold) | 0.9% to the edge | met |
 | range_low: lowest frequency of the chosen band | at most 218 MHz | extracted ring | 176.28 MHz | 210.82 MHz (ff_hot) | 3.3% | met |
 | range_high: highest frequency of the chosen band | at least 294 MHz | extracted ring | 316.29 MHz | 303.53 MHz (ss_cold) | 3.2% | met |
 | coverage (tileclock_ring, goal at least 3%) | at least 0% | extracted ring | 7.58% | 3.24% (ss_cold) | 0.24 points over the goal | met |
 | settle: EN rise to the period within 2% | at most 40 ns | extracted ring | 27.96 ns | 30.03 ns (ss_hot) | 25% | met |
-| ready: EN rise to READY | at most 150 ns | extracted ring | 67.20 ns | 84.64 ns (ss_cold) | 44% | met |
+| ready: EN rise to READY | at most 150 ns | extracted ring | 67.30 ns | 84.11 ns (ss_cold) | 44% | met |
 | runt: CLK runt pulses, power-up and wakes | 0 | extracted ring | 0 | 0 | | met |
-| en_fall: partial pulses, EN fall in 10 ps steps (own row) | 0 | gate netlist | 0 | 0 | | met |
-| sleep: analog supply current with EN low | at most 2 uA | extracted ring | 0.573 uA | 1.261 uA (ff_hot) | 37% | met |
-| duty: CLK duty cycle into 0.5 pF | 42 to 58% | extracted ring | 50.89% | 52.03% (ff_hot) | 6.0 points | met |
-| duty_mismatch: 20 samples at tt | 42 to 58% | extracted ring | | 47.66 to 52.58% | 5.4 points | met |
-| power: supply power at 256 MHz | at most 4.5 mW | extracted ring | 2.51 mW | | 44% | met |
+| en_fall: partial pulses, EN fall in 10 ps steps (own row) | 0 | routed gates | 0 | 0 | | met |
+| sleep: analog supply current with EN low | at most 2 uA | extracted ring | 0.591 uA | 1.269 uA (ff_hot) | 37% | met |
+| duty: CLK duty cycle into 0.5 pF | 42 to 58% | extracted ring | 51.67% | 52.99% (ff_hot) | 5.0 points | met |
+| duty_mismatch: 20 samples at tt | 42 to 58% | extracted ring | | 47.89 to 53.28% | 4.7 points | met |
+| power: supply power at 256 MHz | at most 4.5 mW | extracted ring | 2.62 mW | | 42% | met |
 | phase_noise: at 1 MHz, estimate from .noise | at most -100 dBc/Hz | schematic cell | -103.32 dBc/Hz | | 3.3 dB | met |
 | startup: supply ramp to full swing, noise alone | at most 100 ns | extracted ring | 8.77 ns | 26.19 ns (ss_cold) | 74% | met |
+| model: model against transistors, five VC points | at most 3% | model | 0.70% | 0.93% (ss_hot) | 2.07 points | met |
+| seq_bench: sequencer testbench failures | 0 | model | 0 | | | met |
+| seq_reset: X or Z outputs after reset | 0 | model | 0 | | | met |
+| flow_setup: setup slack, slow Liberty, 5% derate | at least 0 ns | Liberty, routed | 0.192 ns | | | met |
+| flow_hold: hold slack, fast Liberty, 5% derate | at least 0 ns | Liberty, routed | 0.211 ns | | | met |
+| flow_route: router DRC and antenna violations | 0 | routed | 0 | | | met |
+| seq_leakage (reported): sequencer leakage, ff_100C_1v95 | no limit | Liberty | 566.7 nW | | | reported |
 | bias_wake: largest well forward bias in bench macro (own row) | at most 0.65 V | extracted ring | 0.482 V | 0.633 V (ss_cold) | 17 mV | met |
 | wells_bias: the same in bench wellbias (own row) | at most 0.65 V | extracted ring | 0.484 V | 0.634 V (ss_cold) | 16 mV | met |
 | bias_mismatch: the same over 20 samples at tt (own row) | at most 0.65 V | extracted ring | | 0.443 to 0.507 V | 143 mV | met |
 | bias_loop_pm: phase margin of the p-well loop (own row) | at least 45 deg | schematic generator | 108.2 deg | 99.7 deg (ff_cold) | 54.7 deg | met |
 | supply_shift (stretch): frequency over 1.62 to 1.98 V | at most 10% | extracted ring | 50.6% | 53.5% (ss_cold) | | missed, stretch |
 | phase_noise_stretch (stretch) | at most -105 dBc/Hz | schematic cell | -103.32 dBc/Hz | | | missed, stretch |
-| model, seq_bench, seq_reset, flow_setup, flow_hold, flow_route | | | | | | not built yet, pending |
 
-bias_loop_pm is 180 deg at ss_cold, ss_hot and ff_hot, where the loop gain stays under 0 dB at every frequency because the p-well rests on its clamp or on VSS. The ring core has zero DRC errors and an LVS match in `signoff run signoff/tileclock_ring.toml`, which ends SIGNOFF PASS; signoff/tileclock.toml ends SIGNOFF OPEN with the items of signoff/pending. The whole CI run took 18 minutes on 8 cores. The table that `make check` prints after each configuration gives 90.3 CPU minutes of benches for signoff/tileclock.toml (duty 35.4, macro 31.5, en_fall 9.7) and 3.1 for signoff/tileclock_ring.toml; for a plain deck it counts the analysis time that ngspice reports for its last analysis only, so bench startup, which runs for about 3.7 minutes a corner, appears as 1.0 minute in all.
+The sequencer's leakage stands beside the sleep row: 566.7 nW from the ff_100C_1v95 Liberty, and 0.078 uA in transistor simulation of the routed netlist at ff_hot in bench sleep, on its own supply and outside the 1.269 uA of the analog blocks. bias_loop_pm is 180 deg at ss_cold, ss_hot and ff_hot, where the loop gain stays under 0 dB at every frequency because the p-well rests on its clamp or on VSS. The ring core has zero DRC errors and an LVS match in `signoff run signoff/tileclock_ring.toml`. Both configurations end SIGNOFF PASS, and every planted fault is caught: the D2S enable tied high (sleep), the double band capacitor drawn with a unit's area (range_low at ff_cold and ff_hot), the sequencer counting 15 edges (seq_bench), and a missing band switch contact in the layout (lvs). The whole CI run took CI_MINUTES minutes on 8 cores. The table that `make check` prints after each configuration gives CI_CPU; for a plain deck it counts the analysis time that ngspice reports for its last analysis only, so bench startup, which runs for about 3.7 minutes a corner, appears as 0.9 minutes in all.
 
-The open items, with their reasons, are in signoff/pending. The datasheet (doc/datasheet.md) has the curves and the well bias at each corner, doc/design_review.rst what each review finding is covered by, doc/crossings.md and doc/mismatch.md the runs outside CI, and doc/failures/ a note on each design failure with its cause and fix.
+The open items, with their reasons, are in signoff/pending: the two missed stretch rows and one crossing outside the five corners. The datasheet (doc/datasheet.md) has the curves, the well bias at each corner, the sequencer and the model, doc/design_review.rst what each review finding is covered by, doc/crossings.md and doc/mismatch.md the runs outside CI, and doc/failures/ a note on each design failure with its cause and fix.
 
 ## Layout
 
@@ -82,7 +88,7 @@ EN must be low while VDD ramps, and should rise no sooner than 15 us after VDD i
 
 ## Use
 
-The whole macro at typical (layout and extraction of the ring core, band search, VC set for 256 MHz, power-up, wake from EN, EN falling across one period) runs with
+The whole macro at typical (layout and extraction of the ring core, the sequencer through the flow, band search, VC set for 256 MHz, power-up, wake from EN, EN falling across one period) runs with
 
     make macro
 
@@ -95,13 +101,28 @@ Other targets, outside CI:
 | Target | Does |
 |---|---|
 | `make layout`, `make pex` | draw the ring core (build/layout/tileclock_ring.gds) and write its completed extraction (build/pex/tileclock_ring.spice) |
+| `make flow` | the sequencer through the stock OpenROAD flow (flow/run.sh, results under build/flow/), its routed netlist with the SPEF wire loads (build/flow/tileclock_seq.spice) and its clk to clk_gated path (build/flow/tileclock_clock_path.spice) |
+| `make model-tables` | the model's table at each of the five corners, build/model/tileclock_CORNER.tbl (bench model, about 3 CPU minutes a corner) |
+| `make sleep_settled` | the sleep current at the five corners once the held nodes have stopped drifting (benches/sleep_settled.sp) |
 | `make layout_png` | the layout plot doc/plots/ring_layout.png, with the klayout module of `$PYTHON_EXE` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md) |
 | `make mismatch` | the trim search over 20 fixed-seed mismatch samples at tt (doc/mismatch.md) |
 | `make block BENCH=ring CORNER=ss_cold` | one block bench of benches/blocks.toml (cellop, cv, ring, d2s, buf, seq_gates, en_fall_sweep) |
 | `make plots PYTHON=...` | the datasheet plots in doc/plots/ from the run folder of the last signoff run (scripts/plots.py, which needs matplotlib) |
 
-Both main commands need the tools of the machine image: ngspice 45, Yosys with read_slang, Magic, netgen, tclsh with tcltest, the SKY130 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. `.ci/run` installs what Debian provides and calls `make check`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the list in `signoff/pending`, which `make check` prints.
+### The model in a PWM simulation
+
+The real-number model (model/tileclock_model.sv) takes VDD and VC as reals, the band pins and EN, and gives CLK and READY from the sequencer's own RTL. It reads one table file for one corner, which `make model-tables` builds from transistor runs of the extracted ring. In Icarus:
+
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o pwm_tb.vvp pwm_tb.sv \
+        model/tileclock_model.sv rtl/tileclock_seq.sv \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+    vvp -n pwm_tb.vvp
+
+with `tileclock_model #(.TABLE("build/model/tileclock_tt.tbl")) clock (.vdd(vdd), .vc(vc), .band1(band1), .band0(band0), .en(en), .clk(clk), .ready(ready));` in pwm_tb.sv. TABLE is the path of one corner's table; FUNCTIONAL selects the kit's functional cell models and the empty UNIT_DELAY gives them zero delay. doc/datasheet.md (Real-number model) gives its equations and its error against the transistors at each corner.
+
+Both main commands need the tools of the machine image: ngspice 45, Yosys with read_slang, Magic, netgen, Icarus Verilog, OpenROAD with the ORFS flow under `$FLOW_HOME`, tclsh with tcltest, the SKY130 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. `.ci/run` installs what Debian provides and calls `make check`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the list in `signoff/pending`, which `make check` prints.
 
 ## Files
 
@@ -109,9 +130,11 @@ Both main commands need the tools of the machine image: ngspice 45, Yosys with r
 |---|---|
 | ip/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | layout/ | the Magic script that draws the ring core |
-| rtl/tileclock_seq.sv | the wake-up sequencer, synthesised by `make` to build/seq/ |
-| benches/ | ngspice decks and Tcl command benches, one a figure group |
-| scripts/ | the measurement code (measure.tcl), the ngspice runner, the trim search, the well junctions of the extraction (ring_wells.tcl) and the layout plot |
+| rtl/tileclock_seq.sv | the wake-up sequencer, synthesised by `make` to build/seq/ and taken through the flow to build/flow/ |
+| flow/ | the ORFS design configuration, constraints and run script of the sequencer, and the OpenSTA script of bench flow |
+| model/ | the real-number model |
+| benches/ | ngspice decks, Tcl command benches and the sequencer's Icarus testbenches |
+| scripts/ | the measurement code (measure.tcl), the ngspice runner, the trim search, the model's table builder, the well junctions of the extraction (ring_wells.tcl), the netlists of the sequencer and its clock path, and the plots |
 | tests/ | tcltest cases of the measurement code on synthetic waveforms (cases/), and the planted faults (faults/) |
 | signoff/ | the two signoff configurations, the locked limits and the open items |
 | doc/ | the datasheet, the layout, the first measurement, the review findings, the crossings and mismatch runs and the design failure notes (doc/failures/) |

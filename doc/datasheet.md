@@ -2,7 +2,7 @@
 
 tileclock is a power-gated, voltage-controlled ring oscillator macro on SKY130 that gives a digital PWM its 256 MHz counter clock. It runs from one rail of 1.62 to 1.98 V over -40 to 125 C. The band pins choose one of four MIM capacitor settings, VC tunes within the band, EN wakes the ring from a held state, and READY rises with the first whole pulse at CLK.
 
-All figures on this page are from the clean-clone CI run of this version (`bash .ci/run`: `signoff run signoff/tileclock.toml` and `signoff run signoff/tileclock_ring.toml`), unless a row names another run. The ring core is simulated from its drawn layout, Magic's extraction completed with the well junctions (`make pex`); the D2S, the CLK buffer and the sequencer are not drawn and come from their schematics and the Yosys netlist.
+All figures on this page are from the clean-clone CI run of this version (`bash .ci/run`: `signoff run signoff/tileclock.toml` and `signoff run signoff/tileclock_ring.toml`), unless a row names another run. The source of each figure is given with it. "Extracted" means that the ring core is simulated from its drawn layout, Magic's extraction completed with the well junctions (`make pex`), with the D2S and the CLK buffer from their schematics and the sequencer from its routed netlist (kit cells with the routed wire loads of `make flow`). signoff itself labels these rows "schematic", since the D2S and the buffer are not drawn. "Model" means the real-number model (model/tileclock_model.sv) with tables built from the extracted ring at the same corner, and "Liberty" the kit's timing views read by OpenSTA on the routed sequencer.
 
 ## Ports
 
@@ -34,9 +34,9 @@ When EN rises, ring_en rises with it, the footer of the ring turns on and a MIM 
 | EN falls in a low phase | READY clears at once; one more whole pulse passes, then ring_en falls and the ring stops with clk_int low |
 | EN rises again before the ring stops | the count starts from zero |
 
-With EN low the footer, the D2S tail and the clock gate are off, the D2S output is parked low, and the analog blocks draw at most 1.26 uA (ff_hot), most of it the well bias generator. In sleep the stage nodes float up to about VDD, since the diode loads carry no current, so a wake moves them down to the running common mode and pulls VC down through the varactors by 0.6 to 0.9 V; VC recovers through its 10 kOhm source with a time constant of about 14 ns at ss_cold (doc/failures/wake-vc-charge.md). The settling figures below include that recovery.
+With EN low the footer, the D2S tail and the clock gate are off, the D2S output is parked low, and the analog blocks draw at most 1.27 uA (ff_hot), most of it the well bias generator. In sleep the stage nodes float up to about VDD, since the diode loads carry no current, so a wake moves them down to the running common mode and pulls VC down through the varactors by 0.6 to 0.9 V; VC recovers through its 10 kOhm source with a time constant of about 14 ns at ss_cold (doc/failures/wake-vc-charge.md). The settling figures below include that recovery.
 
-The kit latches of the sequencer power up in any state, and the gate-enable latch and its copy have no reset. With EN low and both latches at 1 after power-up, the ring runs for one cycle, passes at most one whole CLK pulse and stops by itself; bench macro powers the macro up from a discharged chip in that state at every corner, counts no runt, and then wakes it from EN.
+The kit latches of the sequencer power up in any state, and the gate-enable latch and its copy have no reset. With EN low and both latches at 1 after power-up, the ring runs for one cycle, passes at most one whole CLK pulse and stops by itself; bench macro powers the macro up from a discharged chip in that state at every corner, counts no runt, and then wakes it from EN. Every output of the macro is known (no X or Z in the RTL) once EN has been low for 40 ns after power-up, whatever the power-up state of the three latches (bench seq, reset test). A READY that was never raised stays low through that pulse.
 
 ## Power-up and well bias
 
@@ -64,46 +64,125 @@ The bias at each corner, from bench wellbias (VDD - VNW and VPW in V, well curre
 | ff_cold | 0.559 | 0.298 | 0.560 | 0.299 | -4.2 | 57.0 | 0.581 | 22 / 45 |
 | ff_hot | 0.236 | 0.014 | 0.252 | 0.014 | 31.7 | 33.4 | 0.254 | 19 / 39 |
 
-The largest forward bias of either well over the whole record of bench macro, supply ramp, power-up, sleep and three wakes included, is 0.482 V at tt, 0.633 V at ss_cold, 0.419 V at ss_hot, 0.579 V at ff_cold and 0.516 V at ff_hot; the limit of the plan is 0.65 V. Over the 20 mismatch samples at tt it lies between 0.443 and 0.507 V (bench duty). The p-well loop of the generator has a phase margin of 108.2 deg at tt and 99.7 deg at ff_cold (bench biasloop); at the other corners its gain stays under 0 dB.
+The largest forward bias of either well over the whole record of bench macro, supply ramp, power-up, sleep and three wakes included, is 0.482 V at tt, 0.633 V at ss_cold, 0.418 V at ss_hot, 0.579 V at ff_cold and 0.512 V at ff_hot; the limit of the plan is 0.65 V. Over the 20 mismatch samples at tt it lies between 0.443 and 0.507 V (bench duty). The p-well loop of the generator has a phase margin of 108.2 deg at tt and 99.7 deg at ff_cold (bench biasloop); at the other corners its gain stays under 0 dB.
 
 ## Characteristics
 
-Each figure is the value at tt and the worst over the five corners (tt; ss_cold and ss_hot at 1.62 V, -40 and 125 C; ff_cold and ff_hot at 1.98 V, -40 and 125 C), with the bench that measures it.
+Each figure is from its bench at the five corners (tt at 1.8 V and 27 C; ss_cold and ss_hot at 1.62 V, -40 and 125 C; ff_cold and ff_hot at 1.98 V, -40 and 125 C). All are extracted except where the Source column says otherwise.
 
-| Parameter | Bench | Limit | tt | Worst (corner) |
+| Parameter | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| chosen band | trim | | 1 | 0 | 0 | 3 | 3 |
+| lowest frequency in the chosen band (MHz) | trim | at most 218 | 176.28 | 150.78 | 145.23 | 200.00 | 210.82 |
+| highest frequency in the chosen band (MHz) | trim | at least 294 | 316.29 | 303.53 | 304.33 | 305.91 | 310.33 |
+| margin of the chosen band at its nearer edge (%) | coverage | at least 3 (goal) | 7.58 | 3.24 | 3.52 | 4.05 | 3.29 |
+| CLK frequency after READY, VC set for 256 MHz (MHz) | macro | 253.44 to 258.56 | 255.81 | 255.80 | 256.17 | 255.68 | 256.19 |
+| EN rise to period within 2%, worst of three wakes (ns) | macro | at most 40 | 27.96 | 26.36 | 30.03 | 23.30 | 26.40 |
+| EN rise to READY (ns) | macro | at most 150 | 67.30 | 84.11 | 70.80 | 69.84 | 66.33 |
+| runt pulses on CLK, power-up and wakes | macro | 0 | 0 | 0 | 0 | 0 | 0 |
+| partial pulses on clk_gated, EN fall in 10 ps steps | en_fall | 0 | 0 | 0 | 0 | 0 | 0 |
+| analog supply current with EN low, 300 to 400 ns (uA) | sleep | at most 2 | 0.591 | 0.337 | 0.412 | 0.919 | 1.269 |
+| the same, settled at 20 us (uA), `make sleep_settled` | sleep_settled | | 0.429 | 0.206 | 0.264 | 0.800 | 1.151 |
+| CLK duty cycle into 0.5 pF, worst of 218, 256 and 294 MHz (%) | duty | 42 to 58 | 51.67 | 52.38 | 50.39 | 52.48 | 52.99 |
+| clk to clk_gated rise less fall delay (ps) | duty | | -21 | -62 | +5 | -30 | -19 |
+| start-up from a supply ramp, noise alone (ns) | startup | at most 100 | 8.77 | 26.19 | 13.83 | 8.92 | 5.39 |
+| largest forward well bias, whole macro record (V) | macro | at most 0.65 | 0.482 | 0.633 | 0.418 | 0.579 | 0.512 |
+| model against transistors, five VC points (%), model | model | at most 3 | 0.70 | 0.74 | 0.93 | 0.44 | 0.45 |
+| frequency change over 1.62 to 1.98 V, band 1 at VC 0.8 V (%) | supply | at most 10 (stretch) | 50.6 | 53.5 | 51.2 | 49.6 | 45.7 |
+
+At typical alone:
+
+| Parameter | Bench | Limit | Value | Source |
 |---|---|---|---|---|
-| CLK frequency after READY, VC set for 256 MHz | macro | 253.44 to 258.56 MHz | 255.84 MHz | 255.69 MHz (ff_cold) |
-| lowest frequency in the chosen band | trim | at most 218 MHz | 176.28 MHz (band 1) | 210.82 MHz (ff_hot, band 3) |
-| highest frequency in the chosen band | trim | at least 294 MHz | 316.29 MHz (band 1) | 303.53 MHz (ss_cold, band 0) |
-| margin of the chosen band at its nearer edge | coverage | at least 3% (goal) | 7.58% | 3.24% (ss_cold) |
-| EN rise to period within 2%, worst of three wakes | macro | at most 40 ns | 27.96 ns | 30.03 ns (ss_hot) |
-| EN rise to READY | macro | at most 150 ns | 67.20 ns | 84.64 ns (ss_cold) |
-| runt pulses on CLK, power-up and wakes | macro | 0 | 0 | 0 |
-| partial pulses on clk_gated, EN fall in 10 ps steps | en_fall | 0 | 0 | 0 |
-| analog supply current, EN low | sleep | at most 2 uA | 0.573 uA | 1.261 uA (ff_hot) |
-| CLK duty cycle into 0.5 pF at 218, 256 and 294 MHz | duty | 42 to 58% | 50.89% | 52.03% (ff_hot) |
-| CLK duty cycle, 20 mismatch samples at tt | duty | 42 to 58% | | 47.66 to 52.58% |
-| supply power at 256 MHz, CLK into 0.5 pF | macro | at most 4.5 mW | 2.51 mW | |
-| phase noise at 1 MHz, estimated from .noise | noise | at most -100 dBc/Hz | -103.32 dBc/Hz | |
-| start-up from a supply ramp, noise alone, band 3 at VC 1.4 V | startup | at most 100 ns | 8.77 ns | 26.19 ns (ss_cold) |
-| largest forward well bias, whole macro record | macro | at most 0.65 V | 0.482 V | 0.633 V (ss_cold) |
-| frequency change over 1.62 to 1.98 V, band 1 at VC 0.8 V | supply | at most 10% (stretch) | 50.6% | 53.5% (ss_cold) |
+| supply power at 256 MHz, CLK into 0.5 pF | macro | at most 4.5 mW | 2.62 mW | extracted |
+| phase noise at 1 MHz | noise | at most -100 dBc/Hz | -103.32 dBc/Hz | schematic cell, estimate from .noise |
+| CLK duty cycle, 20 mismatch samples | duty | 42 to 58% | 47.89 to 53.28% | extracted |
+| largest forward well bias, 20 mismatch samples | duty | at most 0.65 V | 0.443 to 0.507 V | extracted |
+| sequencer testbench failures, RTL and gate netlist | seq | 0 | 0 of 3870 checks | model |
+| X or Z outputs 40 ns after EN low, 18 reset cases | seq | 0 | 0 | model |
+| setup slack, ss_n40C_1v60 and ss_100C_1v60 | flow | at least 0 ns | 0.192 ns | Liberty, routed |
+| hold slack, ff_n40C_1v95 and ff_100C_1v95 | flow | at least 0 ns | 0.211 ns | Liberty, routed |
+| router DRC and antenna violations | flow | 0 | 0 | routed |
+| sequencer leakage | flow | reported | 566.7 nW | ff_100C_1v95 Liberty |
 
-The chosen band is 1 at tt, 0 at ss_cold and ss_hot, and 3 at ff_cold and ff_hot. The sleep figure is averaged 300 to 400 ns after EN falls, while the held nodes still drift, so it is the pessimistic figure (review item F5); no run of the settled current was made for this version. Of the 1.261 uA at ff_hot, the ring core draws 1.178 uA, most of it the well bias generator (1.056 uA from VDD with the ring held in bench wellbias), the D2S 0.020 uA and the buffer 0.063 uA; the sequencer's kit cells draw 0.039 uA more and are not in the figure.
+The sleep row of the specification is the 300 to 400 ns window, while the held nodes still drift, so it is the pessimistic figure; `make sleep_settled` runs the same circuit to 20 us (review item F5). Of the 1.269 uA at ff_hot, the ring core draws 1.186 uA, most of it the well bias generator (1.056 uA from VDD with the ring held in bench wellbias), the D2S 0.019 uA and the buffer 0.063 uA. The routed sequencer, on its own supply in the same bench, draws 0.078 uA more and is not in the figure; its Liberty leakage at ff_100C_1v95 is 566.7 nW (bench flow), a state average that is pessimistic against the transistor figure.
 
 The phase-noise figure is an estimate, not a periodic noise analysis. The integrated differential output noise of one cell at its balanced point in band 0 with VC at 0.8 V (1.99 mV rms at tt) is divided by the crossing slope of the running ring (3.79 V/ns at 304.3 MHz), which gives 0.52 ps for each of the six transitions of a period, and L(df) = 10 log10(6 sigma^2 f0^3 / df^2).
 
 Outside the five corners, at the crossings of the specification's ranges (doc/crossings.md), every row that the benches feed holds, and the n-well bias reaches 0.656 V running and 0.674 V at wake at ss, 1.98 V, -40 C, over the 0.65 V of the plan (listed in signoff/pending).
 
+## Sequencer
+
+The sequencer (rtl/tileclock_seq.sv) goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, flow/run.sh) in a 50 by 50 um die at 320 MHz, the fastest clk_int that the bands reach at ff_cold. The flow times four Liberty corners, ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, with a derate of 0.95 early and 1.05 late on every cell and net delay. The routed block holds 33 cells, 9 of them the clock tree (clkbuf_4). EN and ring_en are false paths: EN rises while the ring is held, its release is caught by the two-stage synchroniser, and its fall is the subject of bench en_fall.
+
+| Figure | Value | Worst path |
+|---|---|---|
+| setup slack | 0.192 ns | the READY register to the READY port, ss_n40C_1v60 |
+| hold slack | 0.211 ns | sync_first to sync_second, ff_n40C_1v95 |
+| router DRC and antenna violations | 0 | |
+| leakage, ff_100C_1v95 Liberty | 566.7 nW | |
+
+These are from bench flow, which reads the routed database with the flow's SPEF once per Liberty in OpenROAD. A latch that borrows time shows 0 slack in OpenSTA, so the bench takes the borrow still available there (0.667 ns at the gate latch, 1.017 ns at its copy).
+
+The Liberty leakage is a state average at 100 C. In transistor simulation of the routed netlist with EN low, the sequencer draws 0.078 uA at ff_hot (1.98 V, 125 C) once the held nodes have settled (`make sleep_settled`), beside the 1.151 uA of the analog blocks in the same run.
+
+Every transistor bench that holds the whole macro (macro, sleep, en_fall) uses the routed netlist, and bench duty uses its clk to clk_gated path alone (scripts/clock_path.tcl): the clock-tree buffers and the clock gate with their routed wire loads, and the other clock pins as their Liberty input capacitance. A version of bench duty that held the whole routed sequencer and measured after READY gave the same duty cycle to 0.01 points at tt and ff_hot (`signoff sim signoff/tileclock.toml duty --corner tt,ff_hot --samples 0`, 51.67 and 52.99%). The rise delay of the path less its fall delay is between -62 ps (ss_cold) and +5 ps (ss_hot) over the five corners and between -27 and -4 ps over the 20 mismatch samples, inside the 70 ps share of the inverters and clock gate in the 230 ps duty budget.
+
+Bench seq checks the sequencer in Icarus around the model, on the RTL and again on the Yosys gate netlist with the kit's cell models. Its testbench counts READY at exactly 19 clk_int edges after EN rises in every wake, no CLK pulse before READY, every CLK pulse equal to its clk_int high phase within 5 ps, EN falling in high and low phases and during the last pulse, EN rising again before the ring stops, and nine repeated wakes at three VC values. The reset test starts every register from X and each of the three latches without reset from each of its power-up states, and counts X and Z on CLK, READY, ring_en and clk_gated from 40 ns after EN low. Both give 0 in the CI run (3870 checks, 18 reset cases).
+
+## Real-number model
+
+model/tileclock_model.sv has the macro's ports, with VDD and VC as real inputs. It reads one table file for one corner and gives
+
+    f = f_table(band, VC) x (1 + s_band x (VDD - VDD_table))
+
+where f_table is interpolated linearly in the period between the table's VC points and VC is held to 0.2 to 1.4 V. The ring runs while the sequencer's ring_en is high. The first clk_int edge after ring_en rises comes after the measured wake time, the first period is off by the measured first-period error, and from the second edge on the period error decays exponentially with the time constant that makes the edges land where the transistors' do. The model runs the sequencer's RTL with the kit's latch and clock-gate models, so READY and CLK follow the event table exactly. CLK is clk_gated with no buffer delay.
+
+A table is built at each corner by bench model from transistor runs of the extracted ring with its D2S: the four bands at VC 0.2, 0.4 to 1.4 V at the corner's supply, and the chosen band at VDD +-0.09 V for the supply slope, which is given to every band. `make model-tables` writes the five tables to build/model/tileclock_CORNER.tbl. The model is compiled in Icarus with the kit's functional cell models:
+
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o pwm_tb.vvp pwm_tb.sv \
+        model/tileclock_model.sv rtl/tileclock_seq.sv \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+    vvp -n pwm_tb.vvp
+
+with an instance such as `tileclock_model #(.TABLE("build/model/tileclock_tt.tbl")) clock (.vdd(vdd), .vc(vc), .band1(band1), .band0(band0), .en(en), .clk(clk), .ready(ready));`.
+
+| Item | Meaning |
+|---|---|
+| TABLE | path of one corner's table file |
+| vdd, vc | real inputs in V |
+| band1, band0, en | as the macro's pins |
+| FUNCTIONAL | selects the kit's functional cell models, without power pins or timing checks |
+| UNIT_DELAY (empty) | zero delay in the kit's cell models |
+
+The model stops with $fatal on a missing or unreadable table, a band with missing points, an unknown band pin while the ring runs, or a VDD at which the table gives no oscillation.
+
+Bench model runs the model at five VC points off the table grid (0.3, 0.5, 0.7, 0.9 and 1.3 V) in the chosen band and the transistors at the same points:
+
+| Corner | Chosen band | Largest frequency error | Longest EN to READY of the five points |
+|---|---|---|---|
+| tt | 1 | 0.70% | 93.6 ns |
+| ss_cold | 0 | 0.74% | 113.3 ns |
+| ss_hot | 0 | 0.93% | 115.2 ns |
+| ff_cold | 3 | 0.44% | 86.5 ns |
+| ff_hot | 3 | 0.45% | 77.5 ns |
+
+The longest READY comes at VC 1.3 V, the slowest of the five points. At the 256 MHz point (VC 0.69 V) on the tt table the model gave READY 67.15 ns after EN in a run outside CI, against 67.30 ns in bench macro.
+
 ## Curves
+
+![Tuning curves of the four bands at the five corners](plots/bands.png)
 
 ![Frequency range of each band at each corner](plots/coverage.png)
 
 ![Tuning curve in the chosen band](plots/tuning.png)
 
+![Duty cycle against frequency](plots/duty.png)
+
 ![Wake from EN at typical](plots/wake.png)
 
-The plots are made by `make plots` (scripts/plots.py) from the run folders of the signoff run named above.
+The tuning curves are the model tables of bench model, the ranges are from bench trim, the chosen band's curve from bench macro, the duty cycle from bench duty and the wake from bench macro, all on the extracted ring. The plots are made by `make plots` (scripts/plots.py) from the run folder of the signoff run named above.
 
 ## Design
 
@@ -115,10 +194,10 @@ The well bias generator (tileclock_bias) follows the cell's headroom, not a junc
 
 The D2S (tileclock_d2s) is an nfet_01v8 pair with a PMOS mirror load and a self-biased tail, followed by an inverter and a NOR with the inverted enable, which parks clk_int low. The CLK buffer (tileclock_buf) is four inverters into 0.5 pF. Every PMOS that is off in sleep has a channel length of 0.18 um, because at ff_hot a pfet_01v8 leaks about 150 nA/um at 0.15 um and under 2 nA/um at 0.18 um.
 
-The sequencer (rtl/tileclock_seq.sv) is synthesised by Yosys to sky130_fd_sc_hd. It holds a two-stage synchroniser, a 4-bit counter, the gate-enable and READY registers, a dlxtp latch that passes the gate enable to the dlclkp clock gate only while clk_int is high, and a dlxtn copy of the clock gate's latch, which holds ring_en high while a committed pulse is still to come.
+The sequencer (rtl/tileclock_seq.sv) holds a two-stage synchroniser, a 4-bit counter, the gate-enable and READY registers, a dlxtp latch that passes the gate enable to the dlclkp clock gate only while clk_int is high, and a dlxtn copy of the clock gate's latch, which holds ring_en high while a committed pulse is still to come. The three kit cells are instantiated by name and keep their cells through the flow.
 
 The ring core is drawn (doc/layout.md): 120.1 by 101.7 um, with interdigitated main and load pairs between dummies, auxiliary wires of equal length, the main pairs' p-well over deep n-well and the well bypass capacitors in the bottom row.
 
 ## Limits of this version
 
-The real-number model, the sequencer's own testbench and reset test, and its OpenROAD flow are not built yet, so the D2S, the buffer and the sequencer are not drawn. The frequency moves by about 50% over the supply range (a stretch row), the phase-noise estimate misses its stretch row by 1.7 dB, and the n-well bias passes 0.65 V at one crossing outside the five corners. signoff/pending lists every open item.
+The D2S, the CLK buffer and the sequencer's placement next to the ring are not drawn, so the macro has no layout of its own yet. The frequency moves by about 50% over the supply range (a stretch row), the phase-noise estimate misses its stretch row by 1.7 dB, and the n-well bias passes 0.65 V at one crossing outside the five corners. signoff/pending lists every open item.
