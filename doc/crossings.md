@@ -63,7 +63,7 @@ The settle_ns of both band-end runs is the same 23.30 ns. It is the worst of the
 
 ## Misses
 
-The n-well bias is over 0.65 V at ss_cold_1v98 (ss, 1.98 V, -40 C): VDD - VNW is 0.656 V with the ring running and 0.674 V at the wake (wellbias), bench duty saw 0.673 V and the trim search 0.669 V. The n-well is pulled down by a sink that mirrors a chain of five l 20 um pfets, whose current rises with VDD, and at -40 C the loads' threshold is high, so the clamp (a load-type pfet diode of 0.42 um) sits near 0.65 V and the extra current of the high supply carries the well past it. A wider clamp would lower the bias by the same tens of millivolts at ss_cold, 1.62 V, where the coverage margin is 3.3%. No row of benches/crossings.toml limits the bias, so the miss is listed in signoff/pending (crossing_ss_1v98_nwell_bias). At ss_cold_rc_low the wake peak is 0.637 V, 13 mV under the limit.
+The n-well bias is over 0.65 V at ss_cold_1v98 (ss, 1.98 V, -40 C): VDD - VNW is 0.656 V with the ring running and 0.674 V at the wake (wellbias), bench duty saw 0.673 V and the trim search 0.669 V. The n-well is pulled down by a sink that mirrors a chain of five l 20 um pfets, whose current rises with VDD, and at -40 C the loads' threshold is high, so the clamp (a load-type pfet diode of 0.42 um) sits near 0.65 V and the extra current of the high supply carries the well past it. A wider clamp would lower the bias by the same tens of millivolts at ss_cold, 1.62 V, where the coverage margin is 3.3%. No row of benches/crossings.toml limits the bias, so the miss is listed in signoff/pending (crossing_ss_1v98_nwell_bias), with the three attempts of doc/failures/crossing-nwell-bias.md. At ss_cold_rc_low the wake peak is 0.637 V, 13 mV under the limit.
 
 The band margin at ss_cold_rc_low is 3.59%, above the 3% goal of the drawn ring but the smallest of these runs.
 

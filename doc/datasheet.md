@@ -14,7 +14,7 @@ All figures on this page are from the clean-clone CI run of this version (`bash 
 | BAND1, BAND0 | static input | VSS or VDD | band code, BAND1 is the MSB, 0 is the fastest band and 3 the slowest |
 | EN | asynchronous input | VSS or VDD | high runs the ring, low resets the sequencer and holds the ring |
 | CLK | output | 0.5 pF | the gated clock |
-| READY | output | 50 fF | high while CLK runs |
+| READY | output | 50 fF | high while CLK runs, cleared at once when EN falls, before the last pulse |
 
 EN must be low while VDD ramps, and should rise no sooner than 15 us after VDD is good, once the wells have reached their bias (see Power-up and well bias).
 
@@ -36,7 +36,7 @@ When EN rises, ring_en rises with it, the footer of the ring turns on and a MIM 
 
 With EN low the footer, the D2S tail and the clock gate are off, the D2S output is parked low, and the analog blocks draw at most 1.27 uA (ff_hot), most of it the well bias generator. In sleep the stage nodes float up to about VDD, since the diode loads carry no current, so a wake moves them down to the running common mode and pulls VC down through the varactors by 0.6 to 0.9 V; VC recovers through its 10 kOhm source with a time constant of about 14 ns at ss_cold (doc/failures/wake-vc-charge.md). The settling figures below include that recovery.
 
-The kit latches of the sequencer power up in any state, and the gate-enable latch and its copy have no reset. With EN low and both latches at 1 after power-up, the ring runs for one cycle, passes at most one whole CLK pulse and stops by itself; bench macro powers the macro up from a discharged chip in that state at every corner, counts no runt, and then wakes it from EN. Every output of the macro is known (no X or Z in the RTL) once EN has been low for 40 ns after power-up, whatever the power-up state of the three latches (bench seq, reset test). A READY that was never raised stays low through that pulse.
+The kit latches of the sequencer power up in any state, and the gate-enable latch and its copy have no reset. With EN low and both latches at 1 after power-up, the ring runs for one cycle, passes at most one whole CLK pulse and stops by itself; bench macro powers the macro up from a discharged chip in that state at every corner, counts no runt, and then wakes it from EN. Every output of the macro is known (no X or Z in the RTL) once EN has been low for 40 ns after power-up, whatever the power-up state of the three latches (bench seq, reset test, on the tt table). On the ss_cold table in band 3 at VC 1.4 V and 1.62 V, the slowest ring, the same test had every output known 6.1 ns after EN low (a run of benches/seq_reset.sv outside CI). A READY that was never raised stays low through that pulse.
 
 ## Power-up and well bias
 
@@ -113,7 +113,7 @@ Outside the five corners, at the crossings of the specification's ranges (doc/cr
 
 ## Sequencer
 
-The sequencer (rtl/tileclock_seq.sv) goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, flow/run.sh) in a 50 by 50 um die at 320 MHz, the fastest clk_int that the bands reach at ff_cold. The flow times four Liberty corners, ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, with a derate of 0.95 early and 1.05 late on every cell and net delay. The routed block holds 33 cells, 9 of them the clock tree (clkbuf_4). EN and ring_en are false paths: EN rises while the ring is held, its release is caught by the two-stage synchroniser, and its fall is the subject of bench en_fall.
+The sequencer (rtl/tileclock_seq.sv) goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, flow/run.sh) in a 50 by 50 um die at 320 MHz, above the highest frequency of any chosen band (316.3 MHz at tt). The flow times four Liberty corners, ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, with a derate of 0.95 early and 1.05 late on every cell and net delay. The routed block holds 33 cells, 9 of them the clock tree (clkbuf_4). EN and ring_en are false paths: EN rises while the ring is held, its release is caught by the two-stage synchroniser, and its fall is the subject of bench en_fall.
 
 | Figure | Value | Worst path |
 |---|---|---|
@@ -122,7 +122,7 @@ The sequencer (rtl/tileclock_seq.sv) goes through the stock OpenROAD flow on sky
 | router DRC and antenna violations | 0 | |
 | leakage, ff_100C_1v95 Liberty | 566.7 nW | |
 
-These are from bench flow, which reads the routed database with the flow's SPEF once per Liberty in OpenROAD. A latch that borrows time shows 0 slack in OpenSTA, so the bench takes the borrow still available there (0.667 ns at the gate latch, 1.017 ns at its copy).
+These are from bench flow, which reads the routed database with the flow's SPEF once per Liberty in OpenROAD. A latch that borrows time shows 0 slack in OpenSTA, so the bench takes the borrow still available at a latch as its slack; the worst slacks above are at registers.
 
 The Liberty leakage is a state average at 100 C. In transistor simulation of the routed netlist with EN low, the sequencer draws 0.078 uA at ff_hot (1.98 V, 125 C) once the held nodes have settled (`make sleep_settled`), beside the 1.151 uA of the analog blocks in the same run.
 
@@ -182,7 +182,9 @@ The longest READY comes at VC 1.3 V, the slowest of the five points. At the 256 
 
 ![Wake from EN at typical](plots/wake.png)
 
-The tuning curves are the model tables of bench model, the ranges are from bench trim, the chosen band's curve from bench macro, the duty cycle from bench duty and the wake from bench macro, all on the extracted ring. The plots are made by `make plots` (scripts/plots.py) from the run folder of the signoff run named above.
+![Ring core layout](plots/ring_layout.png)
+
+The tuning curves are the model tables of bench model, the ranges are from bench trim, the chosen band's curve from bench macro, the duty cycle from bench duty and the wake from bench macro, all on the extracted ring. The layout plot is drawn from the GDS by scripts/layout_png.py (`make layout_png`). The other plots are made by `make plots` (scripts/plots.py) from the run folder of the signoff run named above.
 
 ## Design
 
@@ -200,4 +202,4 @@ The ring core is drawn (doc/layout.md): 120.1 by 101.7 um, with interdigitated m
 
 ## Limits of this version
 
-The D2S, the CLK buffer and the sequencer's placement next to the ring are not drawn, so the macro has no layout of its own yet. The frequency moves by about 50% over the supply range (a stretch row), the phase-noise estimate misses its stretch row by 1.7 dB, and the n-well bias passes 0.65 V at one crossing outside the five corners. signoff/pending lists every open item.
+The D2S, the CLK buffer and the sequencer's placement next to the ring are not drawn, so the macro has no layout of its own yet. The frequency moves by about 50% over the supply range (a stretch row), the phase-noise estimate misses its stretch row by 1.7 dB, and the n-well bias passes 0.65 V at one crossing outside the five corners, which three attempts on the bias generator did not mend without costing the ss_cold band margin (doc/failures/crossing-nwell-bias.md). signoff/pending lists every open item.
