@@ -13,13 +13,8 @@ namespace eval en_fall {}
 # The clock pins of the clock gate and of the gate latch sit behind the routed clock tree. The sweep
 # is timed at those pins, where the races are, not at the sequencer's clk pin.
 proc en_fall::clock_pins {} {
-    set chan [open [file join $::root build/flow/tileclock_seq.spice]]
-    set text [read $chan]
-    close $chan
-    if {![regexp -line {^x\S+\s+(\S+)\s+\S+\s.*\sclk_gated\s+sky130_fd_sc_hd__dlclkp_1\s*$} $text -> gate_clock]
-        || ![regexp -line {^x\S+\s+\S+\s+(\S+)\s.*\sgate_high\s+sky130_fd_sc_hd__dlxtp_1\s*$} $text -> latch_clock]} {
-        error "en_fall: the sequencer netlist has no clock gate onto clk_gated or no dlxtp latch onto gate_high"
-    }
+    set gate_clock [lindex [spice::sequencer_cell dlclkp_1 clk_gated] 1 0]
+    set latch_clock [lindex [spice::sequencer_cell dlxtp_1 gate_high] 1 1]
     return [dict create rise xseq.$gate_clock fall xseq.$latch_clock]
 }
 set clock_pins [en_fall::clock_pins]

@@ -26,13 +26,7 @@ set trim::probes $trim::well_probes
 
 # the latch that passes the gate enable to the clock gate (dlxtp, no reset)
 proc macro::gate_latch {} {
-    set chan [open [file join $::root build/flow/tileclock_seq.spice]]
-    set text [read $chan]
-    close $chan
-    if {![regexp -line {^(x\S+)\s.*\sgate_high\s+sky130_fd_sc_hd__dlxtp_1\s*$} $text -> latch]} {
-        error "macro: the sequencer netlist has no dlxtp latch driving gate_high"
-    }
-    return xtop.xseq.$latch
+    return xtop.xseq.[lindex [spice::sequencer_cell dlxtp_1 gate_high] 0]
 }
 
 # The whole macro, sequencer included as kit cells, EN through 1 kOhm. It starts either held or

@@ -42,19 +42,11 @@ proc seq::simulate {name top testbench sources parameters} {
     return $text
 }
 
-# a count that the testbench prints once as "name = N"
-proc seq::count {text name log} {
+# a number that a testbench prints once as "name = value", of a kind that string is takes
+proc seq::number {text name log kind} {
     set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]
-    if {[llength $values] != 2 || ![string is integer -strict [lindex $values 1]]} {
-        error "seq: $log has no single integer line \"$name = N\""
-    }
-    return [lindex $values 1]
-}
-
-proc seq::value {text name log} {
-    set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]
-    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
-        error "seq: $log has no single line \"$name = X\""
+    if {[llength $values] != 2 || ![string is $kind -strict [lindex $values 1]]} {
+        error "seq: $log has no single $kind line \"$name = ...\""
     }
     return [lindex $values 1]
 }
@@ -88,8 +80,8 @@ set wake_failures 0
 set known_after 0.0
 foreach {set sources} [list rtl $rtl_sources gates $gate_sources] {
     set text [seq::simulate seq_tb_$set seq_tb [file join $root benches seq_tb.sv] $sources $parameters]
-    set set_checks [seq::count $text checks seq_tb_$set.log]
-    set set_failures [seq::count $text failures seq_tb_$set.log]
+    set set_checks [seq::number $text checks seq_tb_$set.log integer]
+    set set_failures [seq::number $text failures seq_tb_$set.log integer]
     if {$set_checks <= 0 || $set_failures < 0} {
         error "seq: seq_tb_$set ran $set_checks checks with $set_failures failures"
     }
@@ -98,16 +90,16 @@ foreach {set sources} [list rtl $rtl_sources gates $gate_sources] {
     incr failures $set_failures
 
     set text [seq::simulate seq_reset_$set seq_reset [file join $root benches seq_reset.sv] $sources $parameters]
-    set set_cases [seq::count $text reset_cases seq_reset_$set.log]
-    set set_unknown [seq::count $text unknown_outputs seq_reset_$set.log]
+    set set_cases [seq::number $text reset_cases seq_reset_$set.log integer]
+    set set_unknown [seq::number $text unknown_outputs seq_reset_$set.log integer]
     if {$set_cases <= 0 || $set_unknown < 0} {
         error "seq: seq_reset_$set ran $set_cases cases with $set_unknown unknown outputs"
     }
     spice::figure unknown_outputs_$set $set_unknown
     incr cases $set_cases
     incr unknown $set_unknown
-    incr wake_failures [seq::count $text wake_failures seq_reset_$set.log]
-    set known_after [expr {max($known_after, [seq::value $text known_after_ns seq_reset_$set.log])}]
+    incr wake_failures [seq::number $text wake_failures seq_reset_$set.log integer]
+    set known_after [expr {max($known_after, [seq::number $text known_after_ns seq_reset_$set.log double])}]
 }
 
 spice::figure checks $checks

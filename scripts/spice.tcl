@@ -151,3 +151,16 @@ proc spice::kit_library {} {
     }
     return $kit_cells
 }
+
+# the instance of a kit cell in the routed sequencer that drives a net, as {name nodes}; the net is
+# the cell's output, the last node before the cell name
+proc spice::sequencer_cell {cell net} {
+    variable root
+    set chan [open [file join $root build/flow/tileclock_seq.spice]]
+    set text [read $chan]
+    close $chan
+    if {![regexp -line "^(x\\S+)\\s+(.*\\s$net)\\s+sky130_fd_sc_hd__${cell}\\s*\$" $text -> name nodes]} {
+        error "spice: the sequencer netlist has no $cell driving $net"
+    }
+    return [list $name [regexp -all -inline {\S+} $nodes]]
+}
