@@ -62,7 +62,7 @@ All figures are from the clean-clone CI run of this version (`bash .ci/run`, whi
 | supply_shift (stretch): frequency over 1.62 to 1.98 V | at most 10% | extracted ring | 50.6% | 53.5% (ss_cold) | | missed, stretch |
 | phase_noise_stretch (stretch) | at most -105 dBc/Hz | schematic cell | -103.32 dBc/Hz | | | missed, stretch |
 
-The sequencer's leakage stands beside the sleep row: 566.7 nW from the ff_100C_1v95 Liberty, and 0.078 uA in transistor simulation of the routed netlist at ff_hot in bench sleep, on its own supply and outside the 1.269 uA of the analog blocks. bias_loop_pm is 180 deg at ss_cold, ss_hot and ff_hot, where the loop gain stays under 0 dB at every frequency because the p-well rests on its clamp or on VSS. The ring core has zero DRC errors and an LVS match in `signoff run signoff/tileclock_ring.toml`. Both configurations end SIGNOFF PASS, and every planted fault is caught: the D2S enable tied high (sleep), the double band capacitor drawn with a unit's area (range_low at ff_cold and ff_hot), the sequencer counting 15 edges (seq_bench), and a missing band switch contact in the layout (lvs). The whole CI run took 24 minutes on 8 cores (156 CPU minutes). The table that `make check` prints after each configuration gives 121.9 CPU minutes of benches for signoff/tileclock.toml (macro 42.2, duty 37.8, en_fall 14.0, model 12.7) and 2.7 for signoff/tileclock_ring.toml; for a plain deck it counts the analysis time that ngspice reports for its last analysis only, so bench startup, which runs for about 3.7 minutes a corner, appears as 0.9 minutes in all.
+The sequencer's leakage stands beside the sleep row: 566.7 nW from the ff_100C_1v95 Liberty, and 0.078 uA in transistor simulation of the routed netlist at ff_hot in bench sleep, on its own supply and outside the 1.269 uA of the analog blocks. bias_loop_pm is 180 deg at ss_cold, ss_hot and ff_hot, where the loop gain stays under 0 dB at every frequency because the p-well rests on its clamp or on VSS. The ring core has zero DRC errors and an LVS match in `signoff run signoff/tileclock_ring.toml`. Both configurations end SIGNOFF PASS, and every planted fault is caught: the D2S enable tied high (sleep), the double band capacitor drawn with a unit's area (range_low at ff_cold and ff_hot), the sequencer counting 15 edges (seq_bench), and a missing band switch contact in the layout (lvs). The whole CI run took 24 minutes on 8 cores (150 CPU minutes). The table that `make check` prints after each configuration gives 114.6 CPU minutes of benches for signoff/tileclock.toml (macro 37.3, duty 36.5, en_fall 14.1, model 12.5) and 2.9 for signoff/tileclock_ring.toml; for a plain deck it counts the analysis time that ngspice reports for its last analysis only, so bench startup, which runs for about 3.7 minutes a corner, appears as 0.9 minutes in all.
 
 The open items, with their reasons, are in signoff/pending: the two missed stretch rows and one crossing outside the five corners, out of reach with this bias generator after three recorded attempts. The datasheet (doc/datasheet.md) has the curves, the well bias at each corner, the sequencer and the model, doc/design_review.rst what each review finding is covered by, doc/crossings.md and doc/mismatch.md the runs outside CI, and doc/failures/ a note on each design failure with its cause and fix.
 
