@@ -77,6 +77,7 @@ set checks 0
 set unknown 0
 set cases 0
 set wake_failures 0
+set sleep_pulses 0
 set known_after 0.0
 foreach {set sources} [list rtl $rtl_sources gates $gate_sources] {
     set text [seq::simulate seq_tb_$set seq_tb [file join $root benches seq_tb.sv] $sources $parameters]
@@ -99,6 +100,7 @@ foreach {set sources} [list rtl $rtl_sources gates $gate_sources] {
     incr cases $set_cases
     incr unknown $set_unknown
     incr wake_failures [seq::number $text wake_failures seq_reset_$set.log integer]
+    set sleep_pulses [expr {max($sleep_pulses, [seq::number $text sleep_pulses_max seq_reset_$set.log integer])}]
     set known_after [expr {max($known_after, [seq::number $text known_after_ns seq_reset_$set.log double])}]
 }
 
@@ -106,6 +108,7 @@ spice::figure checks $checks
 spice::figure failures $failures
 spice::figure reset_cases $cases
 spice::figure reset_wake_failures $wake_failures
+spice::figure reset_sleep_pulses_max $sleep_pulses
 spice::figure known_after_ns $known_after
 spice::figure unknown_outputs $unknown
 spice::note [format "bench CPU: %.1f s" [spice::child_cpu]]

@@ -38,6 +38,7 @@ module seq_reset;
   int unknown_outputs = 0;
   int wake_failures = 0;
   int sleep_pulses = 0;
+  int case_pulses[CASES];
   realtime latest = 0.0;
 
   for (genvar state = 0; state < CASES; state++) begin : cases
@@ -73,8 +74,10 @@ module seq_reset;
     end
 
     always @(posedge clk)
-      if (clk === 1'b1 && en === 1'b0)
+      if (clk === 1'b1 && en === 1'b0) begin
         sleep_pulses++;
+        case_pulses[state]++;
+      end
 
     initial begin
       int edges;
@@ -140,6 +143,8 @@ module seq_reset;
   end
 
   initial begin
+    int most;
+
     #(judge_from);
     judging = 1;
     fork : finish
@@ -155,6 +160,11 @@ module seq_reset;
 
     $display("known_after_ns = %0.4f", latest > ENABLE_LOW_NS ? latest - ENABLE_LOW_NS : 0.0);
     $display("sleep_pulses = %0d", sleep_pulses);
+    most = 0;
+    foreach (case_pulses[i])
+      if (case_pulses[i] > most)
+        most = case_pulses[i];
+    $display("sleep_pulses_max = %0d", most);
     $display("wake_failures = %0d", wake_failures);
     $display("reset_cases = %0d", CASES);
     $display("unknown_outputs = %0d", unknown_outputs);
