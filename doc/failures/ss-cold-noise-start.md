@@ -10,7 +10,7 @@ At ss_cold the balanced cell runs in weak inversion at 5 uA (doc/first_measureme
 
 ## Status
 
-Not fixed. More cross-coupled gain would speed the growth, but below a cross-coupled to diode ratio of about 0.5 the ring falls into its common-mode mode at ss_cold (ring-common-mode-oscillation.md), and the present 0.59 sits close to that edge. The wake from EN does not depend on noise, because the enable edge kicks stage 1. The row stays in signoff/pending with its figure.
+Not fixed. More cross-coupled gain would speed the growth, but below a cross-coupled to diode ratio of about 0.5 the ring falls into its common-mode mode at ss_cold (ring-common-mode-oscillation.md), and the present 0.70 (0.8 against 1.14 um) sits above it. The wake from EN does not depend on noise, because the enable edge kicks stage 1. The row stays in signoff/pending with its figure.
 
 ## Runs
 
