@@ -8,9 +8,9 @@ Bench startup ramps VDD in 20 ns with the ring released, in its slowest setting 
 
 At ss_cold the balanced cell runs in weak inversion at 5 uA (doc/first_measurement.md), so the small-signal loop gain of the ring at its balanced point is only just above one, and the noise grows slowly. The injected noise is also small there (0.96 pA per root hertz, 0.37 uA per 10 ps step). Band 3 at VC 1.4 V puts the most capacitance on each node, which lowers the growth rate further.
 
-## Status
+## Fix
 
-Not fixed. More cross-coupled gain would speed the growth, but below a cross-coupled to diode ratio of about 0.5 the ring falls into its common-mode mode at ss_cold (ring-common-mode-oscillation.md), and the present 0.70 (0.8 against 1.14 um) sits above it. The wake from EN does not depend on noise, because the enable edge kicks stage 1. The row stays in signoff/pending with its figure.
+More cross-coupled gain would speed the growth but narrow the tuning range, and at the first sizes the cross-coupled to diode ratio could not drop below about 0.5 without the ring falling into its common-mode mode (ring-common-mode-oscillation.md). The forward well bias that later closed the slow corners (ss-cold-band-coverage.md) mended this too: it moves the balanced cell out of weak inversion. With the cell's present ratio of 0.70 (0.8 against 1.14 um) and the bias in place, bench startup gives 26.2 ns at ss_cold in the clean-clone CI run of the last released version, and the row is met at every corner. The wake from EN does not depend on noise, because the enable edge kicks stage 1.
 
 ## Runs
 
