@@ -78,6 +78,9 @@ set pitch 0.6
 array set spread {node 2.2 aux 1.4 in 0.6}
 set gap 1.4
 set wide {vdd vss}
+# The deep n-well ring's VDD track lies next to the wide VSS track of its
+# channel and carries only what the ring collects.
+set narrow {C1,vdd}
 set unit 0.005
 
 proc grid {value} {
@@ -88,10 +91,15 @@ proc um {value} {
     return [format %.3fum [grid $value]]
 }
 
+# Metal 1 drawn here is kept in metal1, so that the guard rings' metal can
+# keep clear of it.
 proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    set box [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
+    box values {*}[lmap value $box {um $value}]
     paint $layer
+    if {$layer eq "m1"} {
+        lappend ::metal1 $box
+    }
 }
 
 proc via {level x y} {
@@ -99,7 +107,10 @@ proc via {level x y} {
     box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
         [um [expr {$x + $half}]] [um [expr {$y + $half}]]
     switch $level {
-        0 {sky130::mcon_draw}
+        0 {
+            sky130::mcon_draw
+            lappend ::metal1 [list [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]]
+        }
         1 {
             # the lower metal runs on along the stub or spine, the upper along the track
             paint via1
@@ -317,7 +328,7 @@ proc draw_tracks {} {
     foreach key [lsort [array names ::points]] {
         lassign [split $key ,] name net segment
         set xs [lsort -real $::points($key)]
-        set half [expr {$net in $::wide && [string is upper [string index $name 0]] ? 0.25 : 0.14}]
+        set half [expr {$net in $::wide && [string is upper [string index $name 0]] && "$name,$net" ni $::narrow ? 0.25 : 0.14}]
         set y $::track($name,$net)
         rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.2}] [expr {$y + $half}]
     }
@@ -515,7 +526,7 @@ set y_unit [expr {$y + 0.6}]
 set y_double [expr {$y_unit + $unit_height + $gap}]
 set caps_top [expr {$y_double + $double_height}]
 set y [channel J [expr {$caps_top + 1.4}] {outp outn}]
-set y [channel C1 $y {vss vpw outn foot outp}]
+set y [channel C1 $y {vss vdd vpw outn foot outp}]
 
 lassign [row_reach $nmos 0] below above
 set y_nmos [expr {$y + $below + 0.3}]
@@ -573,6 +584,7 @@ proc draw_stage {k cx} {
         lappend ::vnw_boxes [dict get $placed well]
     }
     set edge [expr {([llength $pmos] + 1) / 2.0 * [row_pitch $pmos]}]
+    lappend ::taps(vnw) [list [expr {$cx - $edge}] [expr {$cx + $edge}]]
     foreach x [list [expr {$cx - $edge}] [expr {$cx + $edge}]] {
         foreach {name net} {A vdd} {
             note $name $net all $x
@@ -586,6 +598,7 @@ proc draw_stage {k cx} {
     # main pair
     row $nmos $cx $y_nmos 0 B2 C1 $k $slots
     set edge [expr {([llength $nmos] + 1) / 2.0 * [row_pitch $nmos]}]
+    lappend ::taps(vpw) [list [expr {$cx - $edge}] [expr {$cx + $edge}]]
     foreach x [list [expr {$cx - $edge}] [expr {$cx + $edge}]] {
         tap_column p $x [expr {$y_nmos - 0.6}] [expr {$y_nmos + 0.6}]
         stub [list $x $y_nmos] C1 vpw
@@ -633,6 +646,167 @@ proc well {kind net box {outline {}}} {
     }
     set edge [expr {2 * ($x1 - $x0 + $y1 - $y0)}]
     lappend ::wells [list $kind $net [format %.3f $area] [format %.3f $edge]]
+}
+
+# A ring well's junction: the area between the outline and the same outline
+# shrunk by the width, and both edges.
+proc ring_well {outline width} {
+    lassign $outline x0 y0 x1 y1
+    set outer [expr {($x1 - $x0) * ($y1 - $y0)}]
+    set inner [expr {($x1 - $x0 - 2 * $width) * ($y1 - $y0 - 2 * $width)}]
+    set edge [expr {4 * ($x1 - $x0 + $y1 - $y0) - 8 * $width}]
+    rect nwell $x0 $y0 $x1 [expr {$y0 + $width}]
+    rect nwell $x0 [expr {$y1 - $width}] $x1 $y1
+    rect nwell $x0 $y0 [expr {$x0 + $width}] $y1
+    rect nwell [expr {$x1 - $width}] $y0 $x1 $y1
+    lappend ::wells [list nwell vdd [format %.3f [expr {$outer - $inner}]] [format %.3f $edge]]
+}
+
+# guard rings
+
+# A tap ring on the centre lines {x0 y0 x1 y1}, with diffusion, contacts and
+# li all round. The contacts stop short of the corners, as in the kit's deep
+# n-well ring.
+proc tap_ring {type lines} {
+    lassign $lines x0 y0 x1 y1
+    set contact [dict get {p psc n nsc} $type]
+    set implant [dict get {p psd n nsd} $type]
+    rect $contact [expr {$x0 + 0.215}] [expr {$y0 - 0.085}] [expr {$x1 - 0.215}] [expr {$y0 + 0.085}]
+    rect $contact [expr {$x0 + 0.215}] [expr {$y1 - 0.085}] [expr {$x1 - 0.215}] [expr {$y1 + 0.085}]
+    rect $contact [expr {$x0 - 0.085}] [expr {$y0 + 0.215}] [expr {$x0 + 0.085}] [expr {$y1 - 0.215}]
+    rect $contact [expr {$x1 - 0.085}] [expr {$y0 + 0.215}] [expr {$x1 + 0.085}] [expr {$y1 - 0.215}]
+    foreach {layer half} [list li 0.085 $implant 0.205] {
+        rect $layer [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x1 + $half}] [expr {$y0 + $half}]
+        rect $layer [expr {$x0 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x0 - $half}] [expr {$y0 - $half}] [expr {$x0 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y0 - $half}] [expr {$x1 + $half}] [expr {$y1 + $half}]
+    }
+}
+
+# The parts of from..to that none of the spans covers.
+proc free {from to spans} {
+    set parts {}
+    set at $from
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span a b
+        if {$b <= $at} {
+            continue
+        }
+        if {$a >= $to} {
+            break
+        }
+        if {$a > $at} {
+            lappend parts [list $at $a]
+        }
+        set at $b
+    }
+    if {$at < $to} {
+        lappend parts [list $at $to]
+    }
+    return $parts
+}
+
+# Metal 1 with contacts along a ring's lines, broken wherever metal 1 drawn so
+# far or one of the boxes in others comes near. The li and diffusion under it
+# stay whole, so the ring is continuous without it. The metal keeps 0.5 um
+# from the stubs that cross the ring, not just the 0.14 um spacing, to keep
+# the stage nodes' coupling to the rings low. At each point {x y} of joins on
+# a long side a strap crosses, and the metal is carried to it, even into that
+# margin, so that the strap lands on a contact.
+proc ring_metal {lines others joins} {
+    lassign $lines x0 y0 x1 y1
+    set blocking [concat $::metal1 $others]
+    foreach {across along from to} [list $y0 x $x0 $x1 $y1 x $x0 $x1 $x0 y $y0 $y1 $x1 y $y0 $y1] {
+        set spans {}
+        foreach box $blocking {
+            lassign $box bx0 by0 bx1 by1
+            if {$along eq "x"} {
+                lassign [list $by0 $by1 $bx0 $bx1] c0 c1 a0 a1
+            } else {
+                lassign [list $bx0 $bx1 $by0 $by1] c0 c1 a0 a1
+            }
+            if {$c1 > $across - 0.115 && $c0 < $across + 0.115} {
+                lappend spans [list [expr {$a0 - 0.5}] [expr {$a1 + 0.5}]]
+            } elseif {$c1 > $across - 0.255 && $c0 < $across + 0.255} {
+                lappend spans [list [expr {$a0 - 0.14}] [expr {$a1 + 0.14}]]
+            }
+        }
+        set parts {}
+        foreach part [free [expr {$from - 0.115}] [expr {$to + 0.115}] $spans] {
+            if {[lindex $part 1] - [lindex $part 0] >= 0.6} {
+                lappend parts $part
+            }
+        }
+        foreach {x y} $joins {
+            if {$along ne "x" || abs($y - $across) > 1e-6 || $x < $from + 0.5 || $x > $to - 0.5} {
+                continue
+            }
+            set a [expr {$x - 0.145}]
+            set b [expr {$x + 0.145}]
+            set kept {}
+            foreach part $parts {
+                lassign $part pa pb
+                if {$pb > $a - 0.5 && $pa < $b + 0.5} {
+                    set a [expr {min($a, $pa)}]
+                    set b [expr {max($b, $pb)}]
+                } else {
+                    lappend kept $part
+                }
+            }
+            set parts [lappend kept [list $a $b]]
+        }
+        foreach part $parts {
+            lassign $part a b
+            set cut0 [expr {max($a + 0.06, $from + 0.3)}]
+            set cut1 [expr {min($b - 0.06, $to - 0.3)}]
+            if {$along eq "x"} {
+                rect m1 $a [expr {$across - 0.115}] $b [expr {$across + 0.115}]
+                if {$cut1 - $cut0 >= 0.17} {
+                    rect mcon $cut0 [expr {$across - 0.085}] $cut1 [expr {$across + 0.085}]
+                }
+            } else {
+                rect m1 [expr {$across - 0.115}] $a [expr {$across + 0.115}] $b
+                if {$cut1 - $cut0 >= 0.17} {
+                    rect mcon [expr {$across - 0.085}] $cut0 [expr {$across + 0.085}] $cut1
+                }
+            }
+        }
+    }
+}
+
+# Tie places between the rows of one well, each row given by its two tap
+# columns: the middle of a gap as narrow as the narrowest, else one place on
+# each side at half that gap from the row.
+proc gap_centres {rows} {
+    set rows [lsort -real -index 0 $rows]
+    set gaps {}
+    foreach left [lrange $rows 0 end-1] right [lrange $rows 1 end] {
+        lappend gaps [list [lindex $left 1] [lindex $right 0]]
+    }
+    set widths [lsort -real [lmap gap $gaps {expr {[lindex $gap 1] - [lindex $gap 0]}}]]
+    set half [expr {[lindex $widths 0] / 2.0}]
+    set centres {}
+    foreach gap $gaps {
+        lassign $gap a b
+        if {$b - $a < 2 * $half + 1.0} {
+            lappend centres [expr {($a + $b) / 2.0}]
+        } else {
+            lappend centres [expr {$a + $half}] [expr {$b - $half}]
+        }
+    }
+    return $centres
+}
+
+# the metal 1 of a tie {net x y0 y1 channel}: its strap and the pad of its
+# via to the channel's track, if it has one
+proc tie_boxes {tie} {
+    lassign $tie net x y0 y1 channel
+    set boxes [list [list [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}]]]
+    if {$channel ne ""} {
+        set y $::track($channel,$net)
+        lappend boxes [list [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]]
+    }
+    return $boxes
 }
 
 # band banks
@@ -754,7 +928,9 @@ proc draw_bias {x0} {
     foreach placed [row $fingers [expr {$start + $width / 2.0}] $y_pmos 1 B1 A bias $bias_slots 1] {
         lappend vnw_boxes [dict get $placed well]
     }
-    foreach x [list [expr {[lindex $row_span 0] - 0.505}] [expr {[lindex $row_span 1] + 0.505}]] {
+    set columns [list [expr {[lindex $row_span 0] - 0.505}] [expr {[lindex $row_span 1] + 0.505}]]
+    lappend ::taps(vnw) $columns
+    foreach x $columns {
         tap_column n $x [expr {$y_pmos - 0.6}] [expr {$y_pmos + 0.6}]
         stub [list $x $y_pmos] A vnw
         stub [list $x $y_pmos] B1 vnw
@@ -765,7 +941,9 @@ proc draw_bias {x0} {
     set fingers [expand [dict get $bias_rows vpw]]
     set width [packed_width $fingers]
     row $fingers [expr {$start + $width / 2.0}] $y_nmos 0 B2 C1 bias $bias_slots 1
-    foreach x [list [expr {[lindex $row_span 0] - 0.505}] [expr {[lindex $row_span 1] + 0.505}]] {
+    set columns [list [expr {[lindex $row_span 0] - 0.505}] [expr {[lindex $row_span 1] + 0.505}]]
+    lappend ::taps(vpw) $columns
+    foreach x $columns {
         tap_column p $x [expr {$y_nmos - 0.6}] [expr {$y_nmos + 0.6}]
         stub [list $x $y_nmos] C1 vpw
         stub [list $x $y_nmos] B2 vpw
@@ -845,6 +1023,7 @@ proc draw_bias {x0} {
 set wells {}
 set holder_wells {}
 set vnw_boxes {}
+set metal1 {}
 # The cells stand closer together than their band banks, to shorten the bus.
 # Stages 1 and 3 reach their banks through equal jogs in channel J.
 foreach k {1 2 3} {
@@ -877,10 +1056,9 @@ sky130::deep_nwell_draw
 lassign $deep x0 y0 x1 y1
 well pwell vpw [list [expr {$x0 + 1.03}] [expr {$y0 + 1.03}] [expr {$x1 - 1.03}] [expr {$y1 - 1.03}]]
 well dnwell vdd $deep [list [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]]
+# the kit's ring has its tap lines 0.03 um outside the deep n-well
+set dnw_lines [list [expr {$x0 - 0.03}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}]]
 set track(ring,vdd) $y_nmos
-via 0 [expr {$x0 - 0.03}] $y_nmos
-via 1 [expr {$x0 - 0.03}] $y_nmos
-note ring vdd all [expr {$x0 - 0.03}]
 
 # footer and start kick
 
@@ -909,7 +1087,7 @@ note B2 ring_en all $x
 # supplies and band pins
 
 spine 0.6 {{Ch1 vss all} {C1 vss all} {D vss all} {E vss all} {F vss all}}
-spine 1.4 {{A vdd all} {ring vdd all} {C vdd all} {F vdd all}}
+spine 1.4 {{A vdd all} {ring vdd all} {C1 vdd all} {C vdd all} {F vdd all}}
 spine 2.2 {{C band0 all} {E band0 all}}
 spine 3.0 {{C band1 all} {E band1 all}}
 note Ch0 vc all 0.6
@@ -947,6 +1125,84 @@ foreach {kind upper lower} $bypass_row {
         note F $net all $at
     }
     set x [expr {[lindex [dict get $placed box] 2] + $gap}]
+}
+
+# guard rings
+
+# VNW gets a p tap ring to VSS and, outside it, an n-well ring to VDD. The
+# n-well ring's long sides run where no stub crosses: between channels A and
+# Ch1, and between the bus and channel B1. Its right side lies over the deep
+# n-well ring's, so that one strap joins their corners.
+lassign $vnw_well wx0 wy0 wx1 wy1
+lassign $dnw_lines dx0 dy0 dx1 dy1
+set p_lines [list [expr {$wx0 - 0.36}] [expr {$wy0 - 0.36}] [expr {$wx1 + 0.36}] [expr {$wy1 + 0.36}]]
+set n_lines [list [expr {$wx0 - 1.72}] [expr {$track(B1,aux1) - 0.5}] \
+    [expr {max($wx1 + 1.72, $dx1)}] [expr {($track(A,vnw) + $track(Ch1,outn)) / 2.0}]]
+tap_ring p $p_lines
+tap_ring n $n_lines
+lassign $n_lines nx0 ny0 nx1 ny1
+ring_well [list [expr {$nx0 - 0.45}] [expr {$ny0 - 0.45}] [expr {$nx1 + 0.45}] [expr {$ny1 + 0.45}]] 0.9
+
+# Ties: a VSS and a VDD strap across VNW in every gap between the rows that
+# share it, at the same distance from each stage, and the rings' short sides.
+set ties {}
+lassign $p_lines px0 py0 px1 py1
+foreach centre [gap_centres $taps(vnw)] {
+    lappend ties [list vss [expr {$centre - 0.3}] $py0 $track(Ch1,vss) Ch1]
+    lappend ties [list vdd [expr {$centre + 0.3}] $ny0 $ny1 A]
+}
+foreach x [list $px0 $px1] {
+    lappend ties [list vss $x $py1 $track(Ch1,vss) Ch1]
+}
+foreach x [list $nx0 $nx1] {
+    lappend ties [list vdd $x $track(A,vdd) $track(A,vdd) A]
+}
+
+# The deep n-well ring is tied in the gaps between the main pairs: down to
+# the VDD track of channel C1, and up across the bus to the n-well ring of
+# VNW. Its sides are tied at the corners and the left one to the ring track
+# as well. The top left corner has no strap, because the kick capacitor's
+# bottom plate (s1p) lies above it.
+foreach centre [gap_centres $taps(vpw)] {
+    lappend ties [list vdd $centre $dy1 $ny0 {}]
+    lappend ties [list vdd $centre $dy0 $track(C1,vdd) C1]
+}
+foreach x [list $dx0 $dx1] {
+    lappend ties [list vdd $x $dy0 $track(C1,vdd) C1]
+}
+lappend ties [list vdd $dx0 $y_nmos $y_nmos ring]
+lappend ties [list vdd $dx1 $dy1 $ny0 {}]
+
+# Each ring's metal keeps clear of the other net's ties and joins the
+# straps of its own net where they cross it.
+set rings [list vss $p_lines vdd $n_lines vdd $dnw_lines]
+foreach {net lines} $rings {
+    lassign $lines lx0 ly0 lx1 ly1
+    set others {}
+    set joins {}
+    foreach tie $ties {
+        lassign $tie tie_net x y0 y1
+        if {$tie_net ne $net} {
+            lappend others {*}[tie_boxes $tie]
+            continue
+        }
+        foreach ly [list $ly0 $ly1] {
+            if {$y0 != $y1 && $ly >= min($y0, $y1) && $ly <= max($y0, $y1)} {
+                lappend joins $x $ly
+            }
+        }
+    }
+    ring_metal $lines $others $joins
+}
+foreach tie $ties {
+    lassign $tie net x y0 y1 channel
+    if {$y0 != $y1} {
+        rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+    }
+    if {$channel ne ""} {
+        via 1 $x $track($channel,$net)
+        note $channel $net all $x
+    }
 }
 
 draw_tracks
