@@ -69,7 +69,7 @@ CORNER ?= tt
 block: seq flow
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH)_$(CORNER)
 
-# the drawn ring core: its layout, and Magic's netlist completed with the well junctions
+# the drawn ring core: its layout, and Magic's netlist completed with the drawn junctions and the wells
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RING_SCHEMATIC := ip/tileclock_ring.spice ip/tileclock_cell.spice ip/tileclock_band.spice ip/tileclock_bias.spice
 .PHONY: layout pex layout_png
@@ -87,9 +87,16 @@ build/layout/tileclock_ring.gds: layout/tileclock_ring.tcl
 
 pex: build/pex/tileclock_ring.spice
 
-build/pex/tileclock_ring.spice: build/layout/tileclock_ring.gds scripts/ring_wells.tcl signoff/tileclock_ring.toml $(RING_SCHEMATIC)
+# Magic's netlist, the ring's leaf cells extracted alone with its taps, and the completion.
+# The table of lone cells is written last, so it tells whether Magic's script ran through.
+PEX_SCRIPTS := scripts/ring_cells.tcl scripts/ring_pex.tcl scripts/completion.tcl
+build/pex/tileclock_ring.spice: build/layout/tileclock_ring.gds $(PEX_SCRIPTS) signoff/tileclock_ring.toml $(RING_SCHEMATIC)
+	rm -rf $@ build/pex/cells
+	mkdir -p build/pex
 	signoff extract signoff/tileclock_ring.toml tileclock_ring -D completed=
-	tclsh scripts/ring_wells.tcl build/extracted/tileclock_ring.spice build/layout/tileclock_ring.wells $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/ring_cells.tcl < /dev/null > build/pex/cells.log 2>&1
+	@if grep -q "^Error" build/pex/cells.log || ! test -s build/pex/cells/cells.txt; then cat build/pex/cells.log; exit 1; fi
+	PDK_ROOT=$(PDK_ROOT) tclsh scripts/ring_pex.tcl build/extracted/tileclock_ring.spice build/pex/cells build/layout/tileclock_ring.wells $@
 
 # the layout plot in doc/plots; needs the klayout module
 layout_png: build/layout/tileclock_ring.gds

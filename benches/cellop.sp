@@ -43,8 +43,10 @@ let headroom = vdd - load_vth - main_vth
 let cell_ua = -1e6*i(vsupply)
 let vnw_bias = vdd - v(vnw)
 let vpw_bias = v(vpw)
+let repa = v(xbias.repa)
+let repb = v(xbias.repb)
 print vcm vfoot main_vgs main_vds main_vth main_vdsat main_overdrive main_ua
 print load_vsg load_vth load_vdsat load_overdrive load_ua aux_ua cross_ua headroom cell_ua
-print vnw_bias vpw_bias
+print vnw_bias vpw_bias repa repb
 .endc
 .end
