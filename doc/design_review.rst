@@ -130,7 +130,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
    * - W5
      - Magic extracts the n-well as area capacitance only and the p-well over deep n-well at about a third, so the extracted ring would run some 9% fast.
      - serious
-     - ``make pex`` adds the missing well junctions at the drawn areas and edges (scripts/ring_wells.tcl), and both configurations simulate that netlist (extracted = "path").
+     - ``make pex`` adds the missing well junctions at the drawn areas and edges (scripts/ring_pex.tcl), and both configurations simulate that netlist (extracted = "path").
      - The pex and lvs checks of ``signoff/tileclock_ring.toml``, and every bench that holds the ring. The per-well figures are in the ``make pex`` log and doc/layout.md.
    * - W6
      - The locked coverage row asks for 0% of margin, the plan for 3%.

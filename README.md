@@ -134,7 +134,7 @@ Both main commands need the tools of the machine image: ngspice 45, Yosys with r
 | flow/ | the ORFS design configuration, constraints and run script of the sequencer, and the OpenSTA script of bench flow |
 | model/ | the real-number model |
 | benches/ | ngspice decks, Tcl command benches and the sequencer's Icarus testbenches |
-| scripts/ | the measurement code (measure.tcl), the ngspice runner, the trim search, the model's table builder, the well junctions of the extraction (ring_wells.tcl), the netlists of the sequencer and its clock path, and the plots |
+| scripts/ | the measurement code (measure.tcl), the ngspice runner, the trim search, the model's table builder, the completion of the ring's extraction (ring_cells.tcl in Magic, then ring_pex.tcl with completion.tcl) and its device-by-device comparison with the schematic (ring_compare.tcl), the netlists of the sequencer and its clock path, and the plots |
 | tests/ | tcltest cases of the measurement code on synthetic waveforms (cases/), and the planted faults (faults/) |
 | signoff/ | the two signoff configurations, the locked limits and the open items |
 | doc/ | the datasheet, the layout, the first measurement, the review findings, the crossings and mismatch runs and the design failure notes (doc/failures/) |

@@ -71,9 +71,42 @@ Every port is labelled on metal 2 in the top cell, and the internal wells carry 
 
 ## Extraction and its completion
 
-Magic extracts each n-well only as 120 aF/um2 of area capacitance to the substrate, with no sidewall and no well diode, and the p-well over deep n-well as 120 aF/um2 to the deep n-well. scripts/ring_wells.tcl takes Magic's netlist (from `signoff extract`, build/extracted/tileclock_ring.spice) and the well table that the drawing script writes (build/layout/tileclock_ring.wells), and adds each junction as a capacitor between its two nets. The value is the kit's junction capacitance at the running bias, area plus edge, less the area part that Magic already holds. The kit's figures are those of its parasitic diode models sky130_fd_pr__model__parasitic__diode_ps2nw, _pw2dn and _ps2dn. The bias is the tt operating point of bench cellop (stage nodes at 0.89 V, vnw 0.44 V under VDD, vpw at 0.15 V).
+`make pex` writes the netlist that signoff simulates, build/pex/tileclock_ring.spice. `signoff extract` first gives Magic's flat netlist of the drawn ring (build/extracted/tileclock_ring.spice). scripts/ring_cells.tcl then runs in Magic on the same GDS. It extracts every leaf cell alone, with the settings of signoff's extraction, and extracts the ring once more with the devices' source, drain and channel erased, which leaves each net's tap diffusion. Last, scripts/ring_pex.tcl, with the procedures of scripts/completion.tcl, corrects Magic's netlist in the three ways below, prints what it changed and writes the node table build/pex/tileclock_ring.nodes. It exits non-zero, and `make pex` stops, when a line of Magic's netlist or of a lone cell's cannot be read, when a device has no lone cell of its model, width and length or two such cells differ, and when one of the checks below fails.
 
-The kit's parasitic diodes themselves can't go in. signoff matches the given netlist against the schematic device by device, and a diode that the schematic lacks fails the match.
+### Source and drain diffusion
+
+Every finger is its own generator cell, so the diffusion drawn under a device is that of its cell extracted alone. Magic gives each source and drain its own diffusion, except on a device whose source and drain are on one net. There it writes the net's whole diffusion of that class on one terminal and nothing on the others. Magic's class holds the taps as well (p+ taps with the p-channel diffusion, n+ taps with the n-channel diffusion), so the lump is every source, drain and tap of the class on the net. The completion gives every terminal its lone cell's area and perimeter. It accepts at most one lump on a net, and only if the lump equals the diffusion of the net's devices and taps in that class (within 0.01% and 0.001 um2 or um). Any other terminal must carry exactly its own diffusion or none, so a terminal with more than is drawn under its device fails, and so does a net whose terminals hold less than its devices draw.
+
+Figures from `make pex` at this version:
+
+| Net | Class | Magic's lump (um2, um) | Placed on | Taps in it (um2, um) | Magic's total on the net (um2, um) | Completed (um2, um) |
+|---|---|---|---|---|---|---|
+| VSS | p-channel | 30.81, 217.7 | source of the s1n varactor | 4.92, 32.2 | 43.76, 310.5 | 25.89, 185.5 on 12 terminals |
+| VSS | n-channel | 15.53, 125.7 | source of the D2S input copy on s1p | 0, 0 | 29.90, 241.0 | 15.53, 125.7 on 32 terminals |
+| vpw | n-channel | 9.19, 72.1 | a main-pair dummy | 0, 0 | 14.12, 111.3 | 9.19, 72.1 on 15 terminals |
+| vnw | p-channel | 2.11, 22.1 | a load dummy | 0, 0 | 3.22, 33.8 | 2.11, 22.1 on 13 terminals |
+
+Only the first lump loads a circuit node. The varactor's body is its stage node, so the lump put 31.7 fF of junction at the tt bias on s1n alone (doc/failures/extraction-junction-lumping.md). The other three sit on devices whose terminals are all on the net of the lump, or on VSS in the substrate, where the junction is shorted.
+
+### Mim plate terms
+
+Magic adds between the two plates of every cap_mim_m3_1 a capacitance that the kit's model already holds. The completion takes from the capacitor line between the two plate nets the term that Magic gives the same cell extracted alone, summed over the mims that share the two nets, and fails when that line is missing or smaller than the term. Figures from `make pex` at this version:
+
+| Capacitor | Size (um) | Lone cell's term (fF) | Magic's line (fF) | Left (fF) |
+|---|---|---|---|---|
+| band unit, each stage node to its plate | 5.85 | 3.49 | 3.78 | 0.30 |
+| band double, each stage node to its plate | 8.27 | 6.63 | 7.13 to 7.21 | 0.49 to 0.58 |
+| start kick, RING_EN to s1p | 2 | 0.51 | 0.60 | 0.09 |
+| ramp, VDD to vpw and vnw to VSS | 12 | 13.41 | 57.66 and 60.74 | 44.25 and 47.33 |
+| bypass, VDD to vnw and vpw to VSS | 24 | 51.08 | 66.08 and 76.81 | 15.00 and 25.73 |
+
+On a band capacitor Magic's placed line is 7 to 9% over the lone cell's term. The rest, 0.3 to 0.6 fF, is taken as coupling of the node's other wiring to the bottom plate (the stage spine runs on in metal 4 across both capacitors), and it stays. The lines of the ramp and bypass capacitors also hold the wiring and well coupling of their nets.
+
+### Well junctions
+
+Magic extracts each n-well only as 120 aF/um2 of area capacitance to the substrate, with no sidewall and no well diode, and the p-well over deep n-well as 120 aF/um2 to the deep n-well. The completion takes the well table that the drawing script writes (build/layout/tileclock_ring.wells) and adds each junction as a capacitor between its two nets. The value is the kit's junction capacitance at the running bias, area plus edge, less the area part that Magic already holds. The kit's figures are those of its parasitic diode models sky130_fd_pr__model__parasitic__diode_ps2nw, _pw2dn and _ps2dn. The kit's parasitic diodes themselves can't go in, because signoff matches the given netlist against the schematic device by device, and a diode that the schematic lacks fails the match.
+
+The bias is that of every extraction so far: stage nodes at 0.89 V, vnw 0.44 V under VDD and vpw at 0.15 V, from an earlier run of bench cellop at tt. Bench cellop now gives 0.835 V, 0.472 V under VDD and 0.172 V (`signoff sim benches/blocks.toml cellop --corner tt`), at which each stage node would carry 0.3 fF more of well and source and drain junction.
 
 Figures from `make pex` at this version:
 
@@ -86,26 +119,55 @@ Figures from `make pex` at this version:
 | holders' n-well to substrate | 80.2 | 132.8 | 57.80 | 9.62 | 48.18 |
 | pull-ups' n-well to substrate | 338.2 | 75.1 | 46.48 | 40.59 | 5.89 |
 
+### Against the schematic
+
+`tclsh scripts/ring_compare.tcl build/pex/tileclock_ring.spice` sums the fingers of each device of ip/tileclock_ring.spice and its children in the completed netlist and compares them. Every schematic device is there with its width and with the schematic's source and drain area on each net, and every mim capacitor has the schematic's size. The twelve dummies (six main-pair and six load fingers, every terminal on vpw or vnw) are the only devices that the schematic lacks. Perimeters agree on the devices of one finger. A device drawn as several fingers has 0.58 um more perimeter on each net for each finger after the first, because every finger has its own diffusion ends: the main pairs (10.96 against 10.38 um), the diode loads (3.44 against 2.86 um), the p-well mirror (4.56 against 3.98 um) and the footer (33.48 against 30.58 um). The completed netlist keeps the drawn values.
+
+`signoff run signoff/tileclock_ring.toml --only lvs,pex` passes on this netlist (94 devices and 8 ports match), which holds 932.8 fF of capacitor lines against 841.3 fF in Magic's netlist.
+
 ## Stage node capacitance
 
-Each stage node's capacitance to every other net, summed over the capacitors of Magic's netlist (build/extracted/tileclock_ring.spice) and of the completed netlist (build/pex/tileclock_ring.spice) written by `make layout pex` at this version, is given below. The varactors and band capacitors are devices, not capacitors of the netlist, and are not in these sums.
+`make layout pex` at this version writes the table below (build/pex/tileclock_ring.nodes). For each node it gives the capacitor lines of Magic's netlist, those of the completed netlist (well junctions added, plate terms taken out), the source and drain junctions at the tt bias, and the sum of the last two. The junctions are those of every source and drain on the node, and of every source and drain in a well or body that is the node (the varactors on their stage nodes, the loads on vnw, the main pairs on vpw). A junction between a net and itself is left out, and gate and mim device capacitance are not in the table. The junction parameters of nfet_01v8 and pfet_01v8 are read from the kit's $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, with the parameters of section tt of sky130.lib.spice, and enter BSIM4's area, isolation-edge and gate-edge terms, linear in forward bias. At the models' 30 C these give ngspice's own junction capacitance of a lone device to four digits (two cases are in tests/cases/completion.test), and the 3 K down to tt changes them by under 0.3%. Besides the bias above, the footer node is at 0.027 V and the generator's replica nodes at 1.34 and 0.51 V (bench cellop at tt).
 
-| Node | Magic (fF) | Completed (fF) |
-|---|---|---|
-| s1p | 41.9 | 51.8 |
-| s1n | 41.1 | 51.1 |
-| s2p | 39.4 | 49.3 |
-| s2n | 39.8 | 49.8 |
-| s3p | 39.5 | 49.5 |
-| s3n | 40.0 | 50.0 |
+| Node | Magic (fF) | Completed (fF) | Junctions (fF) | Total (fF) |
+|---|---|---|---|---|
+| s1p | 41.88 | 41.22 | 10.22 | 51.44 |
+| s1n | 41.13 | 40.98 | 10.22 | 51.20 |
+| s2p | 39.38 | 39.23 | 10.22 | 49.45 |
+| s2n | 39.79 | 39.63 | 10.22 | 49.86 |
+| s3p | 39.53 | 39.38 | 10.22 | 49.60 |
+| s3n | 39.99 | 39.84 | 10.22 | 50.06 |
+| VC | 21.17 | 21.17 | 0 | 21.17 |
+| vnw | 149.00 | 131.04 | 24.09 | 155.13 |
+| vpw | 164.20 | 165.89 | 38.08 | 203.97 |
 
-The completion adds 10.0 fF of varactor well junction to every node. The main pair at 4.9 um and the wider band banks, which widen the column from 20.8 to 22.4 um and lengthen the bus, add about 4 fF a node against the layout of commit 093e50f (Magic 35.1 to 37.4 fF, completed 44.3 to 46.6 fF, same method). s1p also carries the start kick and its bottom-plate strip, and the longest bus track.
+With the start kick on s1p set apart (its lone cell's bottom plate holds 0.76 fF to the substrate, and 0.09 fF of its line to RING_EN is left), s1p carries 50.58 fF. The six stage nodes then span 49.45 fF (s2p) to 51.20 fF (s1n), 3.5%, so they do not agree within 3%. The junctions are the same on all six, and the difference is in the wiring. The completed netlist's lines of each node, by the net at their other end (fF):
 
-The bottom-plate term (about 9 fF) lies inside the kit's capacitor cell. Magic counts the cell's own top metal 4 over its metal 3 bottom plate, although the mim top electrode lies between them. A lone 7.35 um cap_mim_m3_1 cell extracted by Magic carries 5.3 fF between its plates (about 5% of the capacitor). The term parallels the band capacitors, and a band that is off keeps it off the node, so the completion leaves it as Magic gives it.
+| Towards | s1p | s1n | s2p | s2n | s3p | s3n |
+|---|---|---|---|---|---|---|
+| VSS, varactor well junction | 9.97 | 9.97 | 9.97 | 9.97 | 9.97 | 9.97 |
+| VSS, the rest | 12.47 | 11.68 | 10.77 | 10.97 | 11.01 | 11.29 |
+| the other stage nodes | 8.57 | 9.13 | 8.95 | 8.45 | 9.32 | 7.79 |
+| vpw | 1.80 | 2.27 | 1.34 | 2.34 | 1.01 | 2.72 |
+| vnw | 1.41 | 1.80 | 1.40 | 1.82 | 1.40 | 2.05 |
+| foot | 2.35 | 1.68 | 2.35 | 1.68 | 2.22 | 1.61 |
+| VDD | 2.58 | 2.52 | 2.53 | 2.52 | 2.53 | 2.55 |
+| VC, band pins, band plates and RING_EN | 2.07 | 1.92 | 1.91 | 1.88 | 1.91 | 1.86 |
+
+s1n carries 1.75 fF more than s2p: 0.91 fF more to VSS, 0.93 fF more to vpw and 0.40 fF more to vnw, against 0.67 fF less to foot. Two patterns make it. The stage-1 wiring carries more to VSS than that of stages 2 and 3 (s1p 0.9 fF more than s2p besides the kick, s1n 0.7 fF more than s2n). Within each stage, the n-side output's track in channel C1 lies next to the vpw track, which the p-side output's does not, and the n-side nodes carry 0.5 to 1.7 fF more to vpw, while the p-side nodes carry about 0.6 fF more to foot. VSS, vpw, vnw and foot are quiet, so these lines load the nodes in full.
 
 ## Tuning range
 
-Bench coverage on the completed extraction (signoff/tileclock_ring.toml, in the clean-clone CI run of this version) gives band 0 at tt from 213.3 to 454.0 MHz (tuning ratio 2.13). The corners, with the well bias of tileclock_bias in place:
+Bench coverage on the completed extraction with the source and drain diffusion of each device and without the mim plate terms, at tt (`signoff sim signoff/tileclock_ring.toml coverage --corner tt --out build/try/coverage_tt`), gives these bands. The column before is the clean-clone CI run on the previous completion, which kept Magic's lumps and plate terms.
+
+| Band at tt | Before (MHz) | Now (MHz) |
+|---|---|---|
+| 0 | 213.3 to 454.0 | 215.8 to 466.3 |
+| 1, chosen | 176.3 to 316.3 | 179.7 to 327.3 |
+| 2 | | 153.4 to 249.9 |
+| 3 | 130.9 to 195.3 | 134.5 to 203.4 |
+
+The margin at tt rises from 7.58 to 11.32%. Every band moves up, the fast ends by 2.7 to 4.1% and the slow ends by 1.2 to 2.7%, since the 31.7 fF lump is gone from s1n and each band capacitor that is switched in carries 3.5 or 6.6 fF less of plate term. The corners have not been run on this completion. The table below is from the CI run on the previous one, with the well bias of tileclock_bias in place:
 
 | Corner | Band 0 (MHz) | Band 3 (MHz) | Chosen band | Chosen band's range (MHz) | Margin (%) |
 |---|---|---|---|---|---|
@@ -115,7 +177,7 @@ Bench coverage on the completed extraction (signoff/tileclock_ring.toml, in the 
 | ff_cold | 309.1 to 651.7 | 200.0 to 305.9 | 3 | 200.0 to 305.9 | 4.05 |
 | ff_hot | 332.6 to 654.7 | 210.8 to 310.3 | 3 | 210.8 to 310.3 | 3.29 |
 
-The goal of at least 3% holds at every corner; the slow corners are held by the top of band 0 and the fast ones by the bottom of band 3 (doc/failures/ss-cold-band-coverage.md, doc/failures/ff-hot-tuning-ratio.md).
+In that run the goal of at least 3% held at every corner. ss_cold, ss_hot and ff_cold are held by the top of their band and ff_hot by the bottom of band 3 (doc/failures/ss-cold-band-coverage.md, doc/failures/ff-hot-tuning-ratio.md). A rise helps the first three. If the bottom of band 3 rises at ff_hot by the 2.7% that it rises at tt, the margin there falls from 3.29% to about 0.7%, under the goal, so the coverage row must be run again at every corner on this completion.
 
 ## Sign-off
 
