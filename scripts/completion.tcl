@@ -272,7 +272,6 @@ proc completion::same {pair drawn} {
 # Returns the netlist and a report line for each net that Magic lumped.
 proc completion::complete_junctions {netlist cells} {
     set classes [dict get $cells classes]
-    set taps [dict get $cells taps]
     set terminals {}
     set items [dict get $netlist items]
     set index 0
@@ -310,55 +309,63 @@ proc completion::complete_junctions {netlist cells} {
 
     set report {}
     dict for {group list} $terminals {
-        lassign $group net class
-        set lumps {}
-        set drawn {0.0 0.0}
-        set empty {}
-        foreach terminal $list {
-            lassign $terminal - element side magic own
-            lassign $magic area perimeter
-            lset drawn 0 [expr {[lindex $drawn 0] + [lindex $own 0]}]
-            lset drawn 1 [expr {[lindex $drawn 1] + [lindex $own 1]}]
-            if {[same $magic $own]} {
-                continue
-            }
-            if {[same $magic {0 0}]} {
-                lappend empty "$element $side"
-            } elseif {$area > [lindex $own 0] && $perimeter > [lindex $own 1]} {
-                lappend lumps $terminal
-            } else {
-                fail [format "%s %s on %s carries %.6g um2 and %.6g um, where its cell draws %.6g um2 and %.6g um" \
-                    $element $side $net $area $perimeter {*}$own]
-            }
+        set line [check_net $group $list $cells]
+        if {$line ne ""} {
+            lappend report $line
         }
-        if {[llength $lumps] == 0 && [llength $empty] == 0} {
-            continue
-        }
-        if {[llength $lumps] == 0} {
-            fail "Magic gives no diffusion to [join $empty {, }] on $net and lumps none onto another terminal there"
-        }
-        set tap [expr {[dict exists $taps $group] ? [dict get $taps $group] : {0 0}}]
-        set expected [list [expr {[lindex $drawn 0] + [lindex $tap 0]}] [expr {[lindex $drawn 1] + [lindex $tap 1]}]]
-        foreach lump $lumps {
-            lassign $lump - element side magic
-            if {[llength $lumps] > 1 || ![same $magic $expected]} {
-                set than [expr {[llength $lumps] == 1 && [lindex $magic 0] < [lindex $expected 0]
-                    ? "less than its net's devices and taps draw" : "more than is drawn under it"}]
-                fail [format "%s %s on %s carries %.6g um2 and %.6g um, %s; the net's devices draw %.6g um2 and %.6g um in that class and its taps %.6g um2 and %.6g um" \
-                    $element $side $net {*}$magic $than {*}$drawn {*}$tap]
-            }
-        }
-        set models {}
-        dict for {model index} $classes {
-            if {$index eq $class} {
-                lappend models [string map {sky130_fd_pr__ ""} $model]
-            }
-        }
-        lappend report [format "%-6s %-10s Magic lumped %.6g um2 and %.6g um on %s %s (taps %.6g um2 and %.6g um), now %d terminals with %.6g um2 and %.6g um" \
-            $net [join $models /] {*}$magic $element $side {*}$tap [llength $list] {*}$drawn]
     }
     dict set netlist items $items
     return [list $netlist [lsort -dictionary $report]]
+}
+
+# The terminals of one net in one class, each {index element side magic own}
+# with {area perimeter} pairs. Returns a report line where Magic lumped.
+proc completion::check_net {group terminals cells} {
+    lassign $group net class
+    set lumps {}
+    set drawn {0.0 0.0}
+    set empty {}
+    foreach terminal $terminals {
+        lassign $terminal - element side magic own
+        lassign $magic area perimeter
+        lset drawn 0 [expr {[lindex $drawn 0] + [lindex $own 0]}]
+        lset drawn 1 [expr {[lindex $drawn 1] + [lindex $own 1]}]
+        if {[same $magic $own]} {
+            continue
+        }
+        if {[same $magic {0 0}]} {
+            lappend empty "$element $side"
+        } elseif {$area > [lindex $own 0] && $perimeter > [lindex $own 1]} {
+            lappend lumps $terminal
+        } else {
+            fail [format "%s %s on %s carries %.6g um2 and %.6g um, where its cell draws %.6g um2 and %.6g um" \
+                $element $side $net $area $perimeter {*}$own]
+        }
+    }
+    if {[llength $lumps] == 0 && [llength $empty] == 0} {
+        return ""
+    }
+    if {[llength $lumps] == 0} {
+        fail "Magic gives no diffusion to [join $empty {, }] on $net and lumps none onto another terminal there"
+    }
+    set taps [dict get $cells taps]
+    set tap [expr {[dict exists $taps $group] ? [dict get $taps $group] : {0 0}}]
+    set expected [list [expr {[lindex $drawn 0] + [lindex $tap 0]}] [expr {[lindex $drawn 1] + [lindex $tap 1]}]]
+    lassign [lindex $lumps 0] - element side magic
+    if {[llength $lumps] > 1 || ![same $magic $expected]} {
+        set than [expr {[llength $lumps] == 1 && [lindex $magic 0] < [lindex $expected 0]
+            ? "less than its net's devices and taps draw" : "more than is drawn under it"}]
+        fail [format "%s %s on %s carries %.6g um2 and %.6g um, %s; the net's devices draw %.6g um2 and %.6g um in that class and its taps %.6g um2 and %.6g um" \
+            $element $side $net {*}$magic $than {*}$drawn {*}$tap]
+    }
+    set models {}
+    dict for {model index} [dict get $cells classes] {
+        if {$index eq $class} {
+            lappend models [string map {sky130_fd_pr__ ""} $model]
+        }
+    }
+    return [format "%-6s %-10s Magic lumped %.6g um2 and %.6g um on %s %s (taps %.6g um2 and %.6g um), now %d terminals with %.6g um2 and %.6g um" \
+        $net [join $models /] {*}$magic $element $side {*}$tap [llength $terminals] {*}$drawn]
 }
 
 # mim plate-to-plate terms
@@ -440,7 +447,7 @@ proc completion::volts {net} {
             return $value
         }
     }
-    fail "no tt bias is known for the net $net"
+    fail "no tt bias is known for the net $net (completion::bias)"
 }
 
 proc completion::nets {netlist} {

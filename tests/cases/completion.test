@@ -130,6 +130,15 @@ test lone-cells-read {the lone cells' table and netlists} -setup {
 } -result [list [list [list $nfet w=1 l=0.15 nf=1] {{0.29 0.29 2.58 2.58}}] [list [list $mim w=5.85 l=5.85] 3.48e-15] \
     [list $nfet 4] {{vss 4} {4.92 32.2}}]
 
+test lone-cells-garbled {an unread line in the table of lone cells fails} -setup {
+    set folder [makeDirectory lone]
+    makeFile "class $nfet 4\ntap VSS 4 4.92" cells.txt $folder
+} -body {
+    error_of {completion::read_cells $folder}
+} -cleanup {
+    removeDirectory lone
+} -match glob -result {completion: unread line 'tap VSS 4 4.92'*}
+
 test lone-cells-missing {a missing table of lone cells fails} -body {
     error_of {completion::read_cells [file join [temporaryDirectory] nowhere]}
 } -match glob -result {completion: no table of lone cells*}
@@ -236,6 +245,6 @@ test junction-no-bias {a net without a known bias fails} -body {
     set completion::bias {vss 0}
     error_of {completion::junctions_ff [netlist [list "X0 a b VSS VSS $nfet ad=1 pd=4 as=1 ps=4 w=1 l=1"]] a \
         [dict create $nfet $nfet_tt]}
-} -match glob -result {completion: no tt bias is known for the net a}
+} -match glob -result {completion: no tt bias is known for the net a *}
 
 cleanupTests
