@@ -61,6 +61,11 @@ array set stage {
 }
 set d2s_copies {1 2}
 
+# The outputs on each bank's halves, from the left. Bank 1 is mirrored, so
+# s1n lands straight below its cell and the s1p jog ends clear of the cell
+# rows, where the kick sits.
+set bank_sides {1 {outp outn} 2 {outn outp} 3 {outn outp}}
+
 set out build/layout
 file mkdir $out
 
@@ -77,6 +82,10 @@ set bus_pitch 1.0
 set pitch 0.6
 array set spread {node 2.2 aux 1.4 in 0.6}
 set gap 1.4
+# The cells' shift left of bank 2's centre, and how far a stage spine lands
+# from the edge of a top plate on the side of its bottom plate strip.
+set cell_shift 4.0
+set strip_margin 2.5
 set wide {vdd vss}
 # The deep n-well ring's VDD track lies next to the wide VSS track of its
 # channel and carries only what the ring collects.
@@ -393,9 +402,11 @@ proc row {fingers cx y flipped gate_channel sd_channel k {slots {}} {packed 0}} 
     foreach finger $fingers x $centres {
         lassign $finger kind gate drain source
         set ends [finger $kind $x $y $flipped [expr {$index >= $count / 2}]]
-        if {$drain eq "gate"} {
-            tie [dict get $ends drain] [dict get $ends gate]
-            set drain ""
+        foreach role {drain source} {
+            if {[set $role] eq "gate"} {
+                tie [dict get $ends $role] [dict get $ends gate]
+                set $role ""
+            }
         }
         foreach {role net} [list gate $gate drain $drain source $source] {
             if {$net eq ""} {
@@ -463,9 +474,12 @@ set pmos {
     {diode vnw vnw vnw} {diode.1 outn gate vdd} {diode.1 outp gate vdd} {aux auxp outn vdd} {cross outp outn vdd}
     {cross outn outp vdd} {aux auxn outp vdd} {diode.2 outp gate vdd} {diode.2 outn gate vdd} {diode vnw vnw vnw}
 }
+# The main-pair dummies tie source and drain to their gate, so that no vpw
+# track runs in channel C1 beside the outputs (it loaded outn 0.8 fF more
+# than outp).
 set nmos {
-    {main vpw vpw vpw} {main.1 inp outn foot} {main.1 inn outp foot}
-    {main.2 inn outp foot} {main.2 inp outn foot} {main vpw vpw vpw}
+    {main vpw gate gate} {main.1 inp outn foot} {main.1 inn outp foot}
+    {main.2 inn outp foot} {main.2 inp outn foot} {main vpw gate gate}
 }
 set footer_fingers {}
 for {set index 1} {$index <= [lindex $device(footer) 3]} {incr index} {
@@ -522,11 +536,15 @@ set y [channel C $holder_top {vdd band0 band1}]
 
 # The capacitors sit right under the main pairs, so the stage spines reach
 # their top plates first and run on over them in metal 4 down to channel D.
+# Between the capacitors and channel C1 lie the two levels of the metal 4
+# jogs. The lower one keeps the spines' metal 3 pads 1.34 um (capm.11) from
+# the mims.
 set y_unit [expr {$y + 0.6}]
 set y_double [expr {$y_unit + $unit_height + $gap}]
 set caps_top [expr {$y_double + $double_height}]
-set y [channel J [expr {$caps_top + 1.4}] {outp outn}]
-set y [channel C1 $y {vss vdd vpw outn foot outp}]
+set jog_low [expr {$caps_top + 1.45}]
+set jog_high [expr {$jog_low + 1.0}]
+set y [channel C1 [expr {$jog_high + 0.95}] {vss vdd vpw outn foot outp}]
 
 lassign [row_reach $nmos 0] below above
 set y_nmos [expr {$y + $below + 0.3}]
@@ -601,7 +619,6 @@ proc draw_stage {k cx} {
     lappend ::taps(vpw) [list [expr {$cx - $edge}] [expr {$cx + $edge}]]
     foreach x [list [expr {$cx - $edge}] [expr {$cx + $edge}]] {
         tap_column p $x [expr {$y_nmos - 0.6}] [expr {$y_nmos + 0.6}]
-        stub [list $x $y_nmos] C1 vpw
         stub [list $x $y_nmos] B2 vpw
     }
 
@@ -627,7 +644,7 @@ proc draw_stage {k cx} {
     foreach {net sign} {outn -1 outp 1} {
         set x [expr {$cx + $sign * $spread(node)}]
         spine $x [list [list Ch1 $net $k] [list A $net $k] [list B1 $net $k] [list B0 [set $net] all] \
-            [list C1 $net $k] [list J $net $k]]
+            [list C1 $net $k]]
     }
     foreach {net sign} {auxp -1 auxn 1} {
         spine [expr {$cx + $sign * $spread(aux)}] [list [list B1 [dict get $slots $net] $k] [list B0 [set $net] all]]
@@ -812,14 +829,14 @@ proc tie_boxes {tie} {
 # band banks
 
 proc draw_band {k cx cell} {
-    global stage part track y_holder y_switch y_unit y_double caps_top holder_pitch d2s_copies holder_wells pitch spread gap
+    global stage part track y_holder y_switch y_unit y_double holder_pitch d2s_copies holder_wells pitch spread gap jog_low jog_high bank_sides
     lassign $stage($k) - - - - outp outn
     set inner [expr {[span holder] / 2.0 + 0.55}]
 
     tap_column n $cx [expr {$y_holder - 0.3}] [expr {$y_holder + 0.3}]
     stub [list $cx $y_holder] C vdd
 
-    foreach net {outn outp} sign {-1 1} {
+    foreach net [dict get $bank_sides $k] sign {-1 1} {
         set mirrored [expr {$sign > 0}]
         set segment $k$net
         set near [expr {$cx + $sign * $inner}]
@@ -859,25 +876,45 @@ proc draw_band {k cx cell} {
         foreach size {unit double} y [list $y_unit $y_double] {
             lassign [cap_size $size] width height
             set placed [capacitor $size [expr {$mirrored ? $edge : $edge - $width}] $y [expr {!$mirrored}]]
+            lappend plates($net) [dict get $placed mim]
             set strip [dict get $placed strip]
             set from $track(D,bot[string index $size 0])
             stack $strip $from 1
             note D bot[string index $size 0] $segment $strip
             rect m4 [expr {$strip - 0.15}] [expr {$from + $pitch}] [expr {$strip + 0.15}] [expr {$y + $height / 2.0}]
         }
+    }
 
-        # the stage spine lands on the double's top plate, and metal 4 over both
-        # plates takes the node on to the holders and the d2s copy
-        set x [expr {$cx + $sign * $spread(node)}]
-        set landing [expr {$caps_top + 1.45}]
-        via 2 $x $track(J,$net)
-        note J $net $k $x
-        rect m3 [expr {$x - 0.165}] $landing [expr {$x + 0.165}] $track(J,$net)
-        via 3 $x $landing
+    # The stage spine comes down to its jog level, and metal 4 takes the node
+    # across to the nearest point over both top plates and on down over them
+    # to the holders and the d2s copy. A jog that passes over the other
+    # output's landing runs higher.
+    foreach net {outn outp} sign {-1 1} {
+        set start($net) [expr {$cell + $sign * $spread(node)}]
+        set on_right [lsearch [dict get $bank_sides $k] $net]
+        lassign [union $plates($net)] lo - hi
+        foreach plate $plates($net) {
+            set lo [expr {max($lo, [lindex $plate 0] + ($on_right ? 0.3 : $::strip_margin))}]
+            set hi [expr {min($hi, [lindex $plate 2] - ($on_right ? $::strip_margin : 0.3))}]
+        }
+        set landing($net) [grid [expr {min(max($start($net), $lo), $hi)}]]
+    }
+    foreach net {outn outp} other {outp outn} {
+        set x $landing($net)
+        set from_x $start($net)
+        set level $jog_low
+        if {$landing($other) > min($x, $from_x) - 0.6 && $landing($other) < max($x, $from_x) + 0.6} {
+            set level $jog_high
+        }
+        set ::jogs([set $net]) [list $x $level]
+        set segment $k$net
+        rect m3 [expr {$from_x - 0.165}] $level [expr {$from_x + 0.165}] $track(C1,$net)
+        via 3 $from_x $level
+        rect m4 [expr {min($x, $from_x) - 0.15}] [expr {$level - 0.15}] [expr {max($x, $from_x) + 0.15}] [expr {$level + 0.15}]
         set from $track(D,out)
         stack $x $from 1
         note D out $segment $x
-        rect m4 [expr {$x - 0.15}] [expr {$from + $pitch}] [expr {$x + 0.15}] $landing
+        rect m4 [expr {$x - 0.15}] [expr {$from + $pitch}] [expr {$x + 0.15}] $level
     }
 }
 
@@ -1024,11 +1061,13 @@ set wells {}
 set holder_wells {}
 set vnw_boxes {}
 set metal1 {}
-# The cells stand closer together than their band banks, to shorten the bus.
-# Stages 1 and 3 reach their banks through equal jogs in channel J.
+# The cells stand closer together than their band banks, to shorten the bus,
+# so stages 1 and 3 reach their banks through jogs. The cells sit left of
+# bank 2's centre by cell_shift: stage 3 has no d2s copy, and the longer
+# jogs of stage 3 and the shorter ones of stage 1 make up for its load.
 foreach k {1 2 3} {
     set bank [expr {$left + ($k - 0.5) * $column}]
-    set cell($k) [expr {$left + 1.5 * $column + ($k - 2) * $cell_pitch}]
+    set cell($k) [expr {$left + 1.5 * $column + ($k - 2) * $cell_pitch - $cell_shift}]
     draw_stage $k $cell($k)
     draw_band $k $bank $cell($k)
 }
@@ -1068,16 +1107,14 @@ foreach x [list [expr {$footer_x - $footer_reach}] [expr {$footer_x + $footer_re
     stub [list $x $y_nmos] C1 vss
 }
 
-lassign [cap_size kick] - kick_height
-# The kick sits beside cell 1 above the lowest bus track, clear of the ring_en
-# stack below it and 1.2 um (capm.2b) from the stage spine. Its bottom plate
-# strip runs down to the s1p track.
-set kick_x [expr {$cell(1) - $spread(node) - 1.6 - [lindex [cap_size kick] 0]}]
-set placed [capacitor kick $kick_x [expr {$track(B0,s1p) + 0.6}]]
+# The kick sits at the end of the s1p jog, left of its landing on bank 1,
+# and its top plate rises in metal 4 to the ring_en track of channel B2.
+lassign $jogs(s1p) landing level
+lassign [cap_size kick] kick_width kick_height
+set placed [capacitor kick [expr {$landing - 0.3 - $kick_width}] [expr {$level - $kick_height / 2.0}]]
 set strip [dict get $placed strip]
-rect m3 [expr {$strip - 0.165}] [expr {$track(B0,s1p) - 0.165}] [expr {$strip + 0.165}] [expr {$track(B0,s1p) + 0.8}]
-via 2 $strip $track(B0,s1p)
-note B0 s1p all $strip
+lassign [dict get $placed box] - ky0 - ky1
+rect m4 $strip [expr {$ky0 + 0.06}] [expr {$landing + 0.15}] [expr {$ky1 - 0.06}]
 lassign [dict get $placed mim] mx0 my0 mx1 my1
 set x [expr {($mx0 + $mx1) / 2.0}]
 rect m4 [expr {$x - 0.15}] [expr {($my0 + $my1) / 2.0}] [expr {$x + 0.15}] [expr {$track(B2,ring_en) - $pitch}]
@@ -1160,18 +1197,17 @@ foreach x [list $nx0 $nx1] {
 
 # The deep n-well ring is tied in the gaps between the main pairs: down to
 # the VDD track of channel C1, and up across the bus to the n-well ring of
-# VNW. Its sides are tied at the corners and the left one to the ring track
-# as well. The top left corner has no strap, because the kick capacitor's
-# bottom plate (s1p) lies above it.
+# VNW. Its sides are tied at the four corners and the left one to the ring
+# track as well.
 foreach centre [gap_centres $taps(vpw)] {
     lappend ties [list vdd $centre $dy1 $ny0 {}]
     lappend ties [list vdd $centre $dy0 $track(C1,vdd) C1]
 }
 foreach x [list $dx0 $dx1] {
     lappend ties [list vdd $x $dy0 $track(C1,vdd) C1]
+    lappend ties [list vdd $x $dy1 $ny0 {}]
 }
 lappend ties [list vdd $dx0 $y_nmos $y_nmos ring]
-lappend ties [list vdd $dx1 $dy1 $ny0 {}]
 
 # Each ring's metal keeps clear of the other net's ties and joins the
 # straps of its own net where they cross it.
@@ -1210,7 +1246,7 @@ draw_tracks
 # ports on metal 2
 foreach {name channel net x} [list VC Ch0 vc 0.6 BAND0 C band0 2.6 BAND1 C band1 3.4 RING_EN B2 ring_en 0.6 \
         VDD A vdd 1.8 VSS Ch1 vss 1.0 S3P B0 s3p [expr {$cell(3) + $spread(node) - 0.5}] S3N B0 s3n [expr {$cell(3) - $spread(node) - 0.5}] \
-        vnw A vnw [expr {$cell(3) + 1.0}] vpw C1 vpw [expr {$cell(3) + 1.0}]] {
+        vnw A vnw [expr {$cell(3) + 1.0}] vpw B2 vpw [expr {$cell(3) + 1.0}]] {
     box values [um $x] [um $track($channel,$net)] [um $x] [um $track($channel,$net)]
     label $name c m2
 }
