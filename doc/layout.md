@@ -26,7 +26,7 @@ The load and main-pair rows face the bus with their gate contacts, so the gates 
 
 A stage spine runs in metal 3 from the varactor's tap channel down through its cell and channel C1 to its jog level above the capacitors. There a via takes it to metal 4, which runs across to the nearest point over both top plates of its bank half (at least 2.5 um from the edge on the side of the bottom plate strip) and on down over the two top plates, which are the node already, to channel D. There the holders' sources and the D2S copy's gate join it. No stage-node wire crosses a bottom plate or a capacitor of another net. The capacitors sit straight under the main pairs, because a mim capacitor needs no spacing to the deep n-well, and they keep the holders' n-well 4.5 um from it.
 
-The jogs have two levels, 1.45 and 2.45 um above the capacitor cells. The lower one keeps the metal 3 pads of the spines 1.34 um from the mims (capm.11), and a jog that passes over the other output's landing runs on the upper one. Where the two outputs' jogs overlap, they run 1 um apart, in place of the 0.6 um track pitch of the channel that held them before. Bank 1 is mirrored (P side left), so that s1n lands straight below its cell and the s1p jog ends beyond the left end of the cell rows. The jogs, from the stage spine to the landing, are:
+The jogs have two levels, 1.45 and 2.45 um above the capacitor cells. The lower one keeps the metal 3 pads of the spines 1.34 um from the mims (capm.11), and a jog that passes over the other output's landing runs on the upper one. Where the two outputs' jogs overlap, they run 1 um apart. Bank 1 is mirrored (P side left), so that s1n lands straight below its cell and the s1p jog ends beyond the left end of the cell rows. The jogs, from the stage spine to the landing, are:
 
 | Stage | outn (um) | outp (um) |
 |---|---|---|
