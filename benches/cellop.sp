@@ -11,7 +11,7 @@ venable ensrc 0 {vdd}
 renable ensrc en 1k
 
 * wells from the generator of the ring
-xbias vnw vpw vpw vdd 0 tileclock_bias
+xbias vnw vpw vdd vdd 0 tileclock_bias
 
 * inputs tied to the opposite outputs, so the cell rests at its balanced point
 xcell outn outp outn outp outp outn vc foot vnw vpw vdd 0 tileclock_cell

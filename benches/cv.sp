@@ -9,7 +9,7 @@ venable ensrc 0 {vdd}
 renable ensrc en 1k
 vbias vbsrc 0 0.8
 rbias vbsrc vcbias 10k
-xbias vnw vpw vpw vdd 0 tileclock_bias
+xbias vnw vpw vdd vdd 0 tileclock_bias
 xcell outn outp outn outp outp outn vcbias foot vnw vpw vdd 0 tileclock_cell
 xfooter foot en 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 cwoutp outp 0 2f

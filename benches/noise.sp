@@ -16,7 +16,7 @@ vband1 band1_source 0 {bit1*vdd}
 rband1 band1_source band1 1k
 
 * wells from a copy of the ring's generator
-xbias vnw vpw vpw vdd 0 tileclock_bias
+xbias vnw vpw vdd vdd 0 tileclock_bias
 
 * balanced replica for the mid-swing voltage; a third of the ring footer
 xreplica repn repp repp repn repp repn vc repfoot vnw vpw vdd 0 tileclock_cell

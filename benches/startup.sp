@@ -13,7 +13,7 @@ vcontrol vc_source 0 {vcset}
 rcontrol vc_source vc 10k
 vtestb0 testb0 0 {bit0*vdd}
 vtestb1 testb1 0 {bit1*vdd}
-xbias vnw vpw vpw vtest 0 tileclock_bias
+xbias vnw vpw vtest vtest 0 tileclock_bias
 xreplica repn repp repp repn repp repn vc repfoot vnw vpw vtest 0 tileclock_cell
 xrepfooter repfoot vtest 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vinp inp 0 dc 1.0

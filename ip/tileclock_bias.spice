@@ -1,52 +1,83 @@
-.subckt tileclock_bias VNW VPW PWSENSE VDD VSS
+.subckt tileclock_bias VNW VPW RING_EN VDD VSS
 
-* p-well pull-up
-* five l 20 in series with the gate on vss: 60 to 190 nA over the corners
+* enable
+xenablep enb RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenablen enb RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* n-well clamp
+* a load-type diode with its body on the well, so the bias follows the loads' threshold over the corners;
+* 600 um at the sink current puts it 0.60 V under VDD at ss_cold, where 1 pC must stay under 0.65 V, and
+* its standing current answers a pulse at once, with no loop to settle
+xclampn VNW VNW VDD VNW sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.38
+* n-well sink
+* gate on RING_EN, so there is no bias node to charge at wake; 1.5 / 3.2 gives 35 uA at ss_hot, where
+* 20 uA must move the well by under 30 mV, and 61 uA at ss_cold for the 1 pC pulse
+xsinkn VNW RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=3.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* n-well to VDD in sleep
+xrestn VNW RING_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* p-well level, kept in sleep
+* the source chain and the replica run at tens of nanoamperes in sleep as well, so the level is already
+* set at wake; the loop integrates on the level node
 xsource1 src1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource2 src2 VSS src1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource3 src3 VSS src2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource4 src4 VSS src3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsource5 VPW VSS src4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource5 level VSS src4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* w 1.5: sets the p-well at tt and ff_cold; a wider mirror lowers both
+xmirror level repb VSS pwset sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* holds the level against the follower gates' charge when the ring's p-well is joined at wake
+xholdlevel level VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
-* headroom replica
-* a load device over a main device, bodies on the wells, with a long nfet between them that takes what
-* the two leave of vdd; the replica current falls steeply where their thresholds approach vdd
-xreplicap repa repa VDD VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* w 0.5: at w 0.42 and l 20 the kit's ss model has no solution below about 50 mV, so no power-up from 0 V
-xsense repa repa repb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreplican repb repb VSS PWSENSE sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* level clamp
+* a copy of the set follower over a diode: at ss_cold, where the loop asks for more, the set well rests
+* near 0.57 V; w 2.4 / 2 puts it there
+xclampshift level level clampmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclampset clampmid clampmid VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-* p-well pull-down
-* mirrors the replica; the loop settles where it takes the whole pull-up current, and at the slow cold
-* corner, where the replica stays short of that, the well rests on the clamp
-* w 1.7: ss_cold rests near 0.55 V and ff_cold near 0.25 V; a narrower mirror moves bias from ff_cold to ss_cold
-xmirror VPW repb VSS PWSENSE sky130_fd_pr__nfet_01v8 w=1.7 l=0.25 ad=0.493 as=0.493 pd=3.98 ps=3.98
-
-* p-well clamp
-* 0.6 / 2: holds the well under 0.65 V at ss_cold with the whole pull-up current
-xclampp VPW VPW VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-
-* n-well sink reference
-* the same five l 20 as the p-well pull-up, into a diode
+* set well
+* a follower of the level, the body of the replica and the drive node's value in sleep; l 0.5 as the
+* p-well follower, so the two shift alike
+xshift VDD level pwset pwset sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreference1 ref1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreference2 ref2 VSS ref1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreference3 ref3 VSS ref2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreference4 ref4 VSS ref3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreference5 ref VSS ref4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrefdiode ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the reference, 0.12 to 0.5 uA: the follower's bias, and most of the sleep current
+xsetsink pwset ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* n-well sink
-xsink VNW ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* headroom replica
+* a load over a main device, the load's body on its own gate as a forward-biased load, the main
+* device's on the set well, with a long nfet between them that takes what the two leave of VDD
+xreplicap repa repa VDD repa sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsense repa repa repb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreplican repb repb VSS pwset sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* n-well clamp
-* a load device in the n-well with gate, drain and body on the well
-* w 0.42: about 0.63 V at ss_cold, where the loads' own junctions take over as the clamp
-xclampn VNW VNW VDD VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* p-well follower
+* a flipped voltage follower with a current-mirror gain of 10 onto the shunt; the follower carries the
+* set follower's current density, so the drive node sits on the set well
+* gate on VSS and the source switched: an enable edge on the gate of this long device pulled its drain
+* a volt below VSS
+xfeedon feedon enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeed fold VSS feedon VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* 69 um in 0.42 um fingers: 164 times the set follower's width for 150 to 190 times its current
+xfollower fold level pwd pwd sky130_fd_pr__nfet_01v8 w=69 l=0.5 nf=162 ad=10.005 as=10.1285 pd=115.98 ps=117.41
+xloop fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ten times the loop device: sinks up to 180 uA at ss_cold, where 1 pC needs 100 uA at once; a gain
+* of 12 left 43 deg of margin there
+xshunt VPW fold VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+* restore at wake: pulls the drive node up from the charge shared with the ring's p-well
+xrestore rsup level pwd pwd sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xrestoreon rsup enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 32 x 32: the follower loop's dominant pole (51 deg at ss_cold), and the charge that meets a pulse first
+xholdpwd pwd VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* bypass
-* split between the rails so that a supply ramp puts about 0.2 VDD (144 against 576 um2) of forward bias on each well at once, and under 0.65 V on top of the bias at ff_cold
-xbypassp VPW VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xrampp VDD VPW sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xbypassn VDD VNW sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xrampn VNW VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* p-well switches
+* The drive node keeps the set well's value through sleep while the ring's p-well sits on VSS, so the
+* follower's gate charge does not change at wake; joining the two moves the drive node by a tenth.
+xjoin pwd RING_EN VPW VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xpreset pwd enb pwset VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrestp VPW enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

@@ -11,10 +11,9 @@ xband1 S1P S1N BAND0 BAND1 VDD VSS tileclock_band
 xband2 S2P S2N BAND0 BAND1 VDD VSS tileclock_band
 xband3 S3P S3N BAND0 BAND1 VDD VSS tileclock_band
 
-* well bias
-* the deep n-well under vpw sits on vdd, so its junctions stay reversed and load neither generator output;
-* the generator's sense input is the p-well itself
-xbias vnw vpw vpw VDD VSS tileclock_bias
+* well drive
+* the deep n-well under vpw sits on vdd, so its junctions stay reversed and load neither drive output
+xbias vnw vpw RING_EN VDD VSS tileclock_bias
 
 * footer
 * w 15: under 80 mV drop at ff_hot, and the core leaks about 10 nA in sleep at ff_hot
