@@ -42,11 +42,11 @@ xring ring_vc band0 band1 ring_en s3p s3n vdd 0 tileclock_ring
 xd2s s3p s3n ring_en clk vdd 0 tileclock_d2s
 xload clk 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 
-* a second ring held on its own ramped supply, as after power-up with EN low, for the well settling
+* a drive held on its own ramped supply, as after power-up with EN low: its set loop runs in sleep and
+* must have settled before the first wake
 vheld vheld_source 0 pwl(0 0 1n 0 21n {vdd})
 rheld vheld_source vdd_held 1
-xheldenable 0 0 0 vdd_held vdd_held held_en sky130_fd_sc_hd__buf_2
-xheld ring_vc band0 band1 held_en held3p held3n vdd_held 0 tileclock_ring
+xheld heldnw heldpw 0 vdd_held 0 tileclock_bias
 
 * the noise of all three stages, lumped on stage 3 (variance times 3)
 inoise s3p s3n dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
@@ -75,6 +75,12 @@ reset
 
 save vdd s3p s3n xring.vnw xring.vpw
 tran 10p 300n 0 10p
+* the released ring's wells through the ramp
+let nw_ramp = v(vdd) - v(xring.vnw)
+meas tran nw_ramp_peak max nw_ramp
+meas tran pw_ramp_peak max v(xring.vpw)
+let ramp_max = (nw_ramp_peak + pw_ramp_peak + abs(nw_ramp_peak - pw_ramp_peak))/2
+echo "bias_ramp_max_v = $&ramp_max"
 let vd = v(s3p) - v(s3n)
 let vdd_final = v(vdd)[length(v(vdd)) - 1]
 let vdd_level = 0.9 * vdd_final
@@ -97,40 +103,36 @@ echo "vnw_bias_300ns_v = $&vnw_bias_start"
 echo "vpw_bias_300ns_v = $&vpw_bias_start"
 destroy all
 
-* well settling: the released ring is left unpowered and the noise off, the held one runs for 60 us
+* set loop settling: the released ring is left unpowered and the noise off, the held drive runs for 60 us
 alterparam noise_sigma = 0
 alterparam noise_step = 1u
 reset
 alter vsupply pwl = [ 0 0 1 0 ]
-save vdd_held xheld.vnw xheld.vpw
+save vdd_held xheld.level xheld.pwset
 tran 10n 60u 0 10n
-let nw_bias = v(vdd_held) - v(xheld.vnw)
-let pw_bias = v(xheld.vpw)
-let last = length(nw_bias) - 1
-let nw_error = abs(nw_bias - nw_bias[last])
-let pw_error = abs(pw_bias - pw_bias[last])
+let level = v(xheld.level)
+let set_well = v(xheld.pwset)
+let last = length(level) - 1
+let level_error = abs(level - level[last])
+let set_error = abs(set_well - set_well[last])
 let held_final = v(vdd_held)[last]
 let held_good = 0.9 * held_final
 meas tran held_vdd_good when v(vdd_held)=held_good rise=1
-meas tran nw_peak max nw_bias
-meas tran pw_peak max pw_bias
-let nw_final = nw_bias[last]
-let pw_final = pw_bias[last]
-echo "vnw_bias_final_v = $&nw_final"
-echo "vpw_bias_final_v = $&pw_final"
-echo "vnw_bias_peak_v = $&nw_peak"
-echo "vpw_bias_peak_v = $&pw_peak"
+meas tran set_peak max set_well
+let set_final = set_well[last]
+echo "set_well_final_v = $&set_final"
+echo "set_well_peak_v = $&set_peak"
 
-* the wells are settled after the last time either is more than 10 mV off its final value
-let error = (nw_error + pw_error + abs(nw_error - pw_error)) / 2
-meas tran wells_in when error=0.01 fall=last
-let settle_time = wells_in
+* settled after the last time either node is more than 10 mV off its final value
+let error = (level_error + set_error + abs(level_error - set_error)) / 2
+meas tran set_in when error=0.01 fall=last
+let settle_time = set_in
 if settle_time > 50e-6
-  echo "the wells are still moving by more than 10 mV after 50 us: the record is too short"
+  echo "the set loop still moves by more than 10 mV after 50 us: the record is too short"
   let settle_time = 60e-6
 end
-let wells_settle_us = 1e6 * (settle_time - held_vdd_good)
-echo "wells_settle_us = $&wells_settle_us"
+let set_settle_us = 1e6 * (settle_time - held_vdd_good)
+echo "set_settle_us = $&set_settle_us"
 rusage time
 .endc
 .end

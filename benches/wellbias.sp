@@ -1,6 +1,6 @@
-tileclock well bias with the ring held, running and waking, and the current the wells draw
+tileclock well bias with the ring held, running and waking, and the current of the well drive
 
-.param vcset=0.8 asleep=1 wake=0 nwhold=0 pwhold=0
+.param vcset=0.8 asleep=1 wake=0 copyon=0
 .include ip/tileclock_ring.spice
 .include ip/tileclock_bias.spice
 
@@ -25,84 +25,70 @@ xd2sp3p vdd s3p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xd2sn3n 0 s3n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd2sp3n vdd s3n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* generator copy
-* The ring's wells are inner nets of the extracted netlist with no device to probe. A copy of the
-* generator on its own supply, its wells held at the ring's values, delivers what the ring's wells draw,
-* positive where their junctions are forward-biased.
+* drive copy
+* The ring's drive sits inside the extracted netlist with no supply of its own. A copy on its own supply,
+* its wells on the junction capacitance of the drawn wells, gives the drive's current awake and asleep.
 vcopy vcopy 0 {vdd}
-xcopy copynw copypw copypw vcopy 0 tileclock_bias
-vnwhold vcopy copynw dc {nwhold}
-vpwhold copypw 0 dc {pwhold}
+vcopyen copyen 0 {copyon*vdd}
+xcopy copynw copypw copyen vcopy 0 tileclock_bias
+ccopynw copynw 0 60f
+ccopypw copypw vcopy 95f
 
 .control
 * held: ring_en low, the dc state of sleep
 op
-let nw_bias = v(vsrc) - v(xring.vnw)
-let pw_bias = v(xring.vpw)
-alterparam nwhold = $&nw_bias
-alterparam pwhold = $&pw_bias
-reset
-op
 let held_vnw = v(vsrc) - v(xring.vnw)
 let held_vpw = v(xring.vpw)
-let held_nw_na = 1e9*i(vnwhold)
-let held_pw_na = 1e9*i(vpwhold)
 let held_ring_ua = -1e6*i(vsource)
-let held_generator_ua = -1e6*i(vcopy)
+let copy_sleep_ua = -1e6*i(vcopy)
 echo "vnw_bias_held_v = $&held_vnw"
 echo "vpw_bias_held_v = $&held_vpw"
-echo "vnw_current_held_na = $&held_nw_na"
-echo "vpw_current_held_na = $&held_pw_na"
 echo "ring_vdd_held_ua = $&held_ring_ua"
-echo "generator_vdd_held_ua = $&held_generator_ua"
+echo "drive_vdd_sleep_ua = $&copy_sleep_ua"
 destroy all
 
 * running: the balanced point with ring_en high
 alterparam asleep = 0
-reset
-op
-let nw_bias = v(vsrc) - v(xring.vnw)
-let pw_bias = v(xring.vpw)
-alterparam nwhold = $&nw_bias
-alterparam pwhold = $&pw_bias
+alterparam copyon = 1
 reset
 op
 let run_vnw = v(vsrc) - v(xring.vnw)
 let run_vpw = v(xring.vpw)
-let run_nw_na = 1e9*i(vnwhold)
-let run_pw_na = 1e9*i(vpwhold)
+let copy_ua = -1e6*i(vcopy)
 echo "vnw_bias_v = $&run_vnw"
 echo "vpw_bias_v = $&run_vpw"
-echo "vnw_current_na = $&run_nw_na"
-echo "vpw_current_na = $&run_pw_na"
+echo "drive_vdd_ua = $&copy_ua"
 destroy all
 
-* wake from the held state: the largest bias either well reaches, and its step
+* wake from the held state: the largest bias either well reaches, how far it passes its final value,
+* and when both wells are within 10 mV of their values at the end of the record
 alterparam asleep = 1
 alterparam wake = 1
+alterparam copyon = 0
 reset
-save vsrc xring.vnw xring.vpw
-tran 10p 80n 0 10p
+save vsrc xring.vnw xring.vpw ring_en
+tran 10p 100n 0 10p
 let nw_bias = v(vsrc) - v(xring.vnw)
 let pw_bias = v(xring.vpw)
-meas tran nw_before find nw_bias at=4n
-meas tran pw_before find pw_bias at=4n
-meas tran nw_peak max nw_bias from=5n to=80n
-meas tran pw_peak max pw_bias from=5n to=80n
-meas tran nw_low min nw_bias from=5n to=80n
-meas tran pw_low min pw_bias from=5n to=80n
-let nw_rise = abs(nw_peak - nw_before)
-let nw_fall = abs(nw_low - nw_before)
-let pw_rise = abs(pw_peak - pw_before)
-let pw_fall = abs(pw_low - pw_before)
-let nw_step_mv = 500*(nw_rise + nw_fall + abs(nw_rise - nw_fall))
-let pw_step_mv = 500*(pw_rise + pw_fall + abs(pw_rise - pw_fall))
+meas tran nw_peak max nw_bias from=5n to=100n
+meas tran pw_peak max pw_bias from=5n to=100n
+meas tran nw_final avg nw_bias from=90n to=100n
+meas tran pw_final avg pw_bias from=90n to=100n
+meas tran enabled when v(ring_en)=0.9 rise=1
+let nw_over_mv = 1000*(nw_peak - nw_final)
+let pw_over_mv = 1000*(pw_peak - pw_final)
 echo "vnw_bias_wake_max_v = $&nw_peak"
 echo "vpw_bias_wake_max_v = $&pw_peak"
-echo "vnw_wake_step_mv = $&nw_step_mv"
-echo "vpw_wake_step_mv = $&pw_step_mv"
-* the larger of the two, for the row wells_bias
-let bias_max = max(nw_peak, pw_peak)
+echo "vnw_wake_overshoot_mv = $&nw_over_mv"
+echo "vpw_wake_overshoot_mv = $&pw_over_mv"
+let nw_error = abs(nw_bias - nw_final)
+let pw_error = abs(pw_bias - pw_final)
+let error = (nw_error + pw_error + abs(nw_error - pw_error))/2
+meas tran wells_in when error=0.01 fall=LAST
+let wells_wake_ns = 1e9*(wells_in - enabled)
+echo "wells_wake_ns = $&wells_wake_ns"
+* the larger of the two, for the rows wells_bias and bias_mismatch_ss_cold
+let bias_max = (nw_peak + pw_peak + abs(nw_peak - pw_peak))/2
 echo "bias_wake_max_v = $&bias_max"
 * the analysis time, for the CPU table of make check
 rusage time
