@@ -101,6 +101,8 @@ let vnw_bias_start = vdd_final - v(xring.vnw)[length(v(xring.vnw)) - 1]
 let vpw_bias_start = v(xring.vpw)[length(v(xring.vpw)) - 1]
 echo "vnw_bias_300ns_v = $&vnw_bias_start"
 echo "vpw_bias_300ns_v = $&vpw_bias_start"
+* the analysis time of each run, for the CPU table of make check
+rusage time
 destroy all
 
 * set loop settling: the released ring is left unpowered and the noise off, the held drive runs for 60 us

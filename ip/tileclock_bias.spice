@@ -24,16 +24,16 @@ xsource2 src2 VSS src1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.12
 xsource3 src3 VSS src2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource4 src4 VSS src3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource5 level VSS src4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* w 1.5: sets the p-well at tt and ff_cold; a wider mirror lowers both
-xmirror level repb VSS pwset sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* w 1.8: sets the p-well at tt and ff_cold, a wider mirror lowers both; l 0.5 with the replica
+xmirror level repb VSS pwset sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * holds the level against the follower gates' charge when the ring's p-well is joined at wake
 xholdlevel level VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * level clamp
-* a copy of the set follower over a diode: at ss_cold, where the loop asks for more, the set well rests
-* near 0.57 V; w 2.4 / 2 puts it there
-xclampshift level level clampmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclampset clampmid clampmid VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* a follower like the set follower, over a diode: at ss_cold, where the loop asks for more, the set
+* well rests near 0.57 V; 4.8 / 3.4 puts it there
+xclampshift level level clampmid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclampset clampmid clampmid VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=3.4 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * set well
 * a follower of the level, the body of the replica and the drive node's value in sleep; l 0.5 as the
@@ -44,16 +44,19 @@ xreference2 ref2 VSS ref1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0
 xreference3 ref3 VSS ref2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreference4 ref4 VSS ref3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreference5 ref VSS ref4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrefdiode ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* twice the reference, 0.12 to 0.5 uA: the follower's bias, and most of the sleep current
-xsetsink pwset ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 1.68 / 4: the former 0.42 / 1 at four times the area, so the set follower's bias matches
+xrefdiode ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* twice the reference, 0.14 to 0.4 uA: the follower's bias, and most of the sleep current
+xsetsink pwset ref VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=4 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * headroom replica
 * a load over a main device, the load's body on its own gate as a forward-biased load, the main
-* device's on the set well, with a long nfet between them that takes what the two leave of VDD
-xreplicap repa repa VDD repa sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* device's on the set well, with a long nfet between them that takes what the two leave of VDD;
+* the loop multiplies their threshold mismatch through the body effect, so both are twice the area of
+* the former minimum devices at the same W/L (p-well sigma 5 mV over 20 samples at ss_cold, 50 before)
+xreplicap repa repa VDD repa sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsense repa repa repb VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreplican repb repb VSS pwset sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreplican repb repb VSS pwset sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * p-well follower
 * a flipped voltage follower with a current-mirror gain of 10 onto the shunt; the follower carries the
