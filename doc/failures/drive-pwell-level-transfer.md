@@ -16,7 +16,7 @@ A follower repeats the level shift only at the same current density, in the same
 
 ## Fix
 
-The set loop stays at nanoamperes and always on, but integrates on the follower's gate node (24 x 24 um MIM), and the set well is a follower of that node biased at 0.12 to 0.5 uA, so a drive follower of 69 um in the same 0.42 um fingers and the same L of 0.5 um runs near its density. The drive node, which carries the follower's source and a 32 x 32 um MIM, keeps the set well's value through sleep while only the ring's p-well goes to VSS; at wake the two are joined, the drive node moves by about a tenth, and nothing on the set loop changes state. The current sources have their gates on VSS and their sources switched. Bench wellbias now has both wells within 10 mV 11.7 ns after ring_en at ss_cold (2.2 to 4.9 ns at the other corners), and the p-well lies within 15 mV of the set well at tt and ss_cold and 33 mV under it at ff_cold, which the set loop's mirror is sized to take up.
+The set loop stays at nanoamperes and always on, but integrates on the follower's gate node (24 x 24 um MIM), and the set well is a follower of that node biased at 0.12 to 0.5 uA, so a drive follower of 69 um in the same 0.42 um fingers and the same L of 0.5 um runs near its density. The drive node, which carries the follower's source and a 32 x 32 um MIM, keeps the set well's value through sleep while only the ring's p-well goes to VSS; at wake the two are joined, the drive node moves by about a tenth, and nothing on the set loop changes state. The current sources have their gates on VSS and their sources switched. Bench wellbias now has both wells within 10 mV 9.1 ns after ring_en at ss_cold (2.4 to 4.9 ns at the other corners), and in the running ring the p-well lies within 16 mV of the set well at every corner, an offset that the set loop's mirror is sized to take up.
 
 ## Runs
 

@@ -10,8 +10,10 @@ The set loop, kept from the former generator, compares a replica of the load ove
 
 ## Fix
 
-The replica's load is 0.84 / 0.3 um, its main device 0.84 / 0.5 um and the mirror 1.8 / 0.5 um, each twice the former size in W and in L, so the set loop's densities stay and only the threshold spread halves; the level clamp and the reference diode of the set follower's bias grew in the same way. The mirror then sets the profile again (0.114 V at tt, 0.296 V at ff_cold in an operating point of the running ring). The operating point over 20 samples at ss_cold spreads the p-well by 5.2 mV (0.569 to 0.589 V), against 49.6 mV before.
+The replica's load is 0.84 / 0.3 um, its main device 0.84 / 0.5 um and the mirror 1.8 / 0.5 um, each twice the former size in W and in L, so the set loop's densities stay and only the threshold spread halves; the level clamp and the reference diode of the set follower's bias grew in the same way. The mirror then sets the profile again (0.114 V at tt, 0.296 V at ff_cold in an operating point of the running ring). The operating point over 20 samples at ss_cold spreads the p-well by 5.2 mV (0.569 to 0.589 V), against 49.6 mV before, and bench wellbias over the same samples gives a running p-well of 0.566 to 0.598 V (sigma 7 mV) and a largest bias of 0.604 to 0.618 V.
+
+At tt the same 20 samples still spread the p-well from 0.001 to 0.306 V (sigma 79 mV), because there the loop gain is under one and the p-well is set by the balance of the source chain against the mirror. The n-well, which decides the row there, stays within 0.452 to 0.454 V.
 
 ## Runs
 
-Operating points of the running ring over 20 samples at ss_cold before and after, `signoff sim build/try/scratch/scratch.toml eval --corner ss_cold --schematic --samples 20` (build/try/mc_eval_ssc, build/try/em_mc), and `signoff sim signoff/tileclock.toml wellbias --corner ss_cold --schematic --samples 20` before (build/try/final_wb_mc_ss_cold of the first build) and after (build/try/final_wb_mc_ss_cold).
+Operating points of the running ring over 20 samples at ss_cold before and after, `signoff sim build/try/scratch/scratch.toml eval --corner ss_cold --schematic --samples 20` (build/try/mc_eval_ssc, build/try/em_mc), and `signoff sim signoff/tileclock.toml wellbias --corner ss_cold|tt --schematic --samples 20` before and after (the later runs in build/try/final_wb_mc_ss_cold and final_wb_mc_tt).

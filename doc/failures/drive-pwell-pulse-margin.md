@@ -12,7 +12,8 @@ The p-well follower of the well drive is a flipped voltage follower whose shunt 
 | K 16, 18 uA feed, 24 x 24 um on the drive node | 0.616 | 32.0 |
 | K 12, 18 uA feed, 30 x 30 um on the drive node | 0.630 | 43.3 |
 | K 8, 18 uA feed, 24 x 24 um | 0.646 | 49.9 |
-| K 10, 18 uA feed, 32 x 32 um (as built) | 0.631 | 50.9 |
+| K 10, 18 uA feed, 32 x 32 um | 0.631 | 50.9 |
+| the same, set loop sized for matching (as built) | 0.642 | 50.8 |
 
 ## Cause
 
@@ -20,8 +21,8 @@ The shunt can sink at most K times the feed current, and the first two stayed ne
 
 ## Fix
 
-The feed is 2.2 / 1 um (18 uA at ss_cold), K is 10, and the drive node carries 32 x 32 um of MIM capacitance, which lowers the unity-gain frequency and holds the first part of a pulse. Bench biasloop gives 50.9 deg at ss_cold, 80.8 at tt and 77.7 at ff_cold; at the hot corners the p-well rests on VSS through the shunt and the loop gain stays under 0 dB.
+The feed is 2.2 / 1 um (18 uA at ss_cold), K is 10, and the drive node carries 32 x 32 um of MIM capacitance, which lowers the unity-gain frequency and holds the first part of a pulse. The set loop sized for matching (drive-pwell-mismatch.md) raised the p-well at ss_cold from 0.585 to 0.591 V, which leaves 8 mV to the limit after 1 pC. Bench biasloop gives 50.8 deg at ss_cold, 79.3 at tt and 77.9 at ff_cold; at the hot corners the p-well rests on VSS through the shunt and the loop gain stays under 0 dB.
 
 ## Runs
 
-`signoff sim signoff/tileclock.toml inject --corner ss_cold --schematic` and `signoff sim signoff/tileclock.toml biasloop --corner ss_cold --schematic` for each row (build/try/inj_p3_ssc, inj_p3b_ssc, inj_p3c_ssc, inj_k12_ssc, inj_k8_ssc, inj_k10_ssc and build/try/bl_ss_cold); the first row is a scratch deck of the follower on a capacitor (build/try/fvfp_m1).
+`signoff sim signoff/tileclock.toml inject --corner ss_cold --schematic` and `signoff sim signoff/tileclock.toml biasloop --corner ss_cold --schematic` for each row (build/try/inj_p3_ssc, inj_p3b_ssc, inj_p3c_ssc, inj_k12_ssc, inj_k8_ssc, inj_k10_ssc, final_inject_ss_cold and build/try/bl_ss_cold, final_biasloop_ss_cold); the first row is a scratch deck of the follower on a capacitor (build/try/fvfp_m1).
