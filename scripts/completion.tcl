@@ -22,6 +22,17 @@ proc completion::farads {word} {
     return [expr {$number * [dict get {"" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} [string tolower $scale]]}]
 }
 
+# A parameter value, with the scale suffix that Magic writes on a large one
+# (ps=1.29482k)
+proc completion::number {word} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $word - number scale]
+        || ![string is double -strict $number]} {
+        error "not a number"
+    }
+    set factor [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $scale]]
+    return [expr {$factor == 1 ? $number : [format %.12g [expr {$number * $factor}]]}]
+}
+
 proc completion::mos {model} {
     return [regexp {^sky130_fd_pr__[np]fet_} $model]
 }
@@ -112,7 +123,7 @@ proc completion::read_device {line words} {
     set parameters {}
     foreach word [lrange $words $count end] {
         if {![regexp {^(\w+)=(\S+)$} $word - key value] || $key ni $allowed
-            || ![string is double -strict $value] || [dict exists $parameters $key]} {
+            || [catch {number $value} value] || [dict exists $parameters $key]} {
             fail "unread parameter '$word' in '$line'"
         }
         dict set parameters $key $value

@@ -200,6 +200,11 @@ test read-netlist {a netlist as Magic writes it} -body {
 } -result [list cut {a VSS} [list [list device X0 {a a VSS VSS} $nfet {ad 0.29 pd 2.58 as 0.29 ps 2.58 w 1 l 0.15}] \
     {capacitor C0 a VSS 1.5e-15}]]
 
+test read-scaled {a large value that Magic writes with a scale suffix} -body {
+    set read [completion::read_netlist ".subckt cut a VSS\nX0 a a a a $nfet ad=0.1653 pd=1.72 as=176.5636 ps=1.29482k w=0.57 l=0.15\n.ends cut\n"]
+    dict get [lindex [dict get $read items] 1 4] ps
+} -result 1294.82
+
 test write-netlist {a netlist written back reads the same} -body {
     set text ".subckt cut a VSS\nX0 a a VSS VSS $nfet ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15\nC0 a VSS 1.5e-15\n.ends cut\n"
     expr {[completion::write_netlist [completion::read_netlist $text]] eq $text}
