@@ -45,8 +45,12 @@ let vnw_bias = vdd - v(vnw)
 let vpw_bias = v(vpw)
 let repa = v(xbias.repa)
 let repb = v(xbias.repb)
+let level = v(xbias.level)
+let pwset = v(xbias.pwset)
+let pwd = v(xbias.pwd)
+let fold = v(xbias.fold)
 print vcm vfoot main_vgs main_vds main_vth main_vdsat main_overdrive main_ua
 print load_vsg load_vth load_vdsat load_overdrive load_ua aux_ua cross_ua headroom cell_ua
-print vnw_bias vpw_bias repa repb
+print vnw_bias vpw_bias repa repb level pwset pwd fold
 .endc
 .end

@@ -5,18 +5,21 @@ if {$argc != 4} {
 lassign $argv source cells table target
 source [file join [file dirname [file normalize [info script]]] completion.tcl]
 
-# Node voltages at tt, 1.8 V: the stage nodes at their common mode, vnw 0.44 V
-# under VDD and vpw at 0.15 V, as the well junctions have been set since the
-# first extraction; the footer and the replica nodes from bench cellop at tt.
+# Node voltages at tt, 1.8 V, from bench cellop at tt (`signoff sim
+# benches/blocks.toml cellop --corner tt`): the stage nodes at their common
+# mode, the footer, the two wells of the ring and the wells of the drive (its
+# drive node pwd, its set well pwset and the replica load's n-well repa).
+# Bench wellbias puts the ring's wells within 1 mV of these.
 set completion::bias {
-    s[123][pn]  0.89
-    vdd         1.8
-    vss         0
-    vnw         1.36
-    vpw         0.15
-    foot        0.027
-    xbias_repa  1.34
-    xbias_repb  0.51
+    s[123][pn]   0.842
+    vdd          1.8
+    vss          0
+    vnw          1.348
+    vpw          0.114
+    foot         0.025
+    xbias_repa   1.263
+    xbias_pwset  0.115
+    xbias_pwd    0.115
 }
 
 # Kit well junctions as area (fF/um2, grading, built-in V) and edge (fF/um,
