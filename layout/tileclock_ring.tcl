@@ -68,25 +68,21 @@ set follower_dummy {follower drain pwd pwd}
 set restore_finger {restore level rsup pwd}
 
 # The rest of the drive in one row below the drive's deep n-well and the
-# band banks, by well from the left: switches in n-well on VDD, the
-# n-channel devices on the substrate, and the replica load in its own n-well
-# straight below the set well. The long pull-up chains stand in two columns
-# between that row and the banks.
+# band banks, in groups by well, each placed after the one before, under the
+# follower's fold spine (so that the fold node's wiring stays short) or under
+# the set well. The long pull-up chains stand in two columns between that row
+# and the banks.
 set drive_chains {source 5 level reference 5 ref}
 set drive_groups {
-    vdd {
-        {enable_p ring_en enb vdd} {nwell_switch ring_en vnw vdd} {feed_on enb feedon vdd}
-        {feed vss fold feedon} {restore_on enb rsup vdd}
-    }
-    vss {
-        {enable_n ring_en enb vss} {sink ring_en vnw vss} {pwell_switch enb vpw vss} {loop fold gate vss}
-        {shunt fold vpw vss} {join ring_en pwd vpw}
-    }
-    vss {
+    vdd next {{enable_p ring_en enb vdd} {nwell_switch ring_en vnw vdd} {restore_on enb rsup vdd}}
+    vss next {{enable_n ring_en enb vss} {sink ring_en vnw vss} {pwell_switch enb vpw vss} {join ring_en pwd vpw}}
+    vss next {
         {level_shift level gate clampmid} {level_set clampmid gate vss} {ref_diode ref gate vss}
         {sense repa gate repb} {set_sink ref pwset vss} {preset enb pwd pwset}
     }
-    repa {{replica_p repa gate vdd}}
+    vdd fold {{feed_on enb feedon vdd} {feed vss fold feedon}}
+    vss next {{loop fold gate vss} {shunt fold vpw vss}}
+    repa set {{replica_p repa gate vdd}}
 }
 
 # stage nets: inp inn auxp auxn outp outn
@@ -378,7 +374,8 @@ proc channel_height {count} {
 # The drive's channels are planned before they are drawn: every stub and
 # spine that will reach a channel is listed with its net and x, and nets
 # whose pieces do not come near each other share a track. Nets given as low
-# or high keep a track of their own at the bottom or the top.
+# or high keep a track of their own at the bottom or the top, and a low of
+# "-" leaves a track empty.
 proc plan {name net x} {
     lappend ::uses($name) [list $net $x]
 }
@@ -397,7 +394,9 @@ proc allocate {name {low {}} {high {}}} {
     }
     set count 0
     foreach net $low {
-        if {[dict exists $spans $net]} {
+        if {$net eq "-"} {
+            incr count
+        } elseif {[dict exists $spans $net]} {
             set slot($name,$net) $count
             incr count
         }
@@ -823,24 +822,33 @@ set chain_spine(vss) [expr {$chain_x(level) + $chain_reach + 0.385 + 0.8}]
 set chain_spine(vdd) [expr {$chain_spine(vss) + 0.8}]
 set chain_x(ref) [expr {$chain_spine(vdd) + 0.8 + $chain_reach + 0.385}]
 set chain_spine(ref) [expr {$chain_x(ref) + $chain_reach + 0.385 + 0.8}]
+set fixed_spines [list 0.6 1.4 2.2 3.0 3.8 $x_vpw $x_vnw {*}[lmap {name x} [array get chain_spine] {set x}] \
+    {*}[lmap {name x} [array get drive_spine] {set x}]]
 set local_spines {}
 set at 4.6
 set group_places {}
-foreach {well devices} $drive_groups {
+foreach {well place devices} $drive_groups {
     set fingers [expand $devices]
     set width [expr {[lindex [row_edges $fingers 0 1] 1] * 2}]
-    if {$well eq "repa"} {
-        set at [expr {max($at, $axis - $width / 2.0 - 0.89)}]
+    switch $place {
+        fold {set at [expr {max($at, $drive_spine(left,fold) - $width - 1.6)}]}
+        set {set at [expr {max($at, $axis - $width / 2.0 - 0.89)}]}
     }
     set first_tap [expr {$at + 0.385}]
     set centre [expr {$first_tap + 0.505 + $width / 2.0}]
     set last_tap [expr {$centre + $width / 2.0 + 0.505}]
     lappend group_places [list $well $fingers $centre $first_tap $last_tap]
     set at [expr {$last_tap + 2.0}]
-    # spines from the gate channel to the S/D channel, in the gaps
+    # spines from the gate channel to the S/D channel, in the gaps, clear of
+    # the spines that come down to the row
     set local [dict get {vdd enb repa repa vss clampmid} $well]
     if {![dict exists $local_spines $local]} {
-        lappend local_spines $local [expr {$last_tap + 1.0}]
+        set x [expr {$last_tap + 1.0}]
+        while {[lsearch -exact [lmap other $fixed_spines {expr {abs($x - $other) < 0.8}}] 1] >= 0} {
+            set x [expr {$x + 0.8}]
+        }
+        lappend local_spines $local $x
+        set at [expr {max($at, $x + 1.0)}]
     }
 }
 
@@ -937,13 +945,19 @@ foreach place $group_places {
 }
 
 # The set well's gates in d1 take the lower track, so that their stubs do not
-# pass the level track that the second row's gate stubs come down to.
+# pass the level track that the second row's gate stubs come down to. In the
+# other S/D channels the fold and pwd tracks keep a track apart, with VDD
+# between them where the channel has it, because the follower loop's phase
+# margin at ss_cold falls by about 0.8 deg for every 10 fF on fold.
 allocate d0 {vdd}
 allocate d1 {repb}
-for {set k 2} {$k < [llength $follower_rows]} {incr k} {
-    allocate d$k
+for {set k 2} {$k <= [llength $follower_rows]} {incr k} {
+    if {$k % 2 || "d$k" ni $tie_channels} {
+        allocate d$k
+    } else {
+        allocate d$k {fold vdd}
+    }
 }
-allocate $last_channel {} {vdd}
 allocate mg
 allocate ms
 
@@ -1059,7 +1073,7 @@ proc drive_plan {base} {
     set ms_top [expr {min($chain_top - $chain_height - 0.3, $deep_bottom - 0.43 - 0.3)}]
     set y [expr {$ms_top - [channel_height $::slots(ms)]}]
     channel_at ms $y
-    set fingers [expand [concat {*}[lmap {well list} $drive_groups {set list}]]]
+    set fingers [expand [concat {*}[lmap {well place list} $drive_groups {set list}]]]
     lassign [row_reach $fingers 1] below above
     set y_misc [expr {$y - $above}]
     set y [expr {$y_misc - $below - [channel_height $::slots(mg)]}]
