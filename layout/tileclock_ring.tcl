@@ -16,7 +16,7 @@ array set device {
     sink          {nfet 1.5  3.2  1}
     nwell_switch  {pfet 2    0.15 1}
     source        {pfet 0.42 20   1}
-    mirror        {nfet 1.8  0.5  2}
+    mirror        {nfet 1.8  0.5  1}
     level_shift   {nfet 0.84 0.5  1}
     level_set     {nfet 4.8  3.4  1}
     shift         {nfet 0.42 0.5  1}
@@ -25,7 +25,7 @@ array set device {
     set_sink      {nfet 3.36 4    1}
     replica_p     {pfet 0.84 0.3  1}
     sense         {nfet 0.5  20   1}
-    replica_n     {nfet 0.84 0.5  2}
+    replica_n     {nfet 0.84 0.5  1}
     feed_on       {pfet 2    0.15 1}
     feed          {pfet 2.2  1    1}
     follower      {nfet 69   0.5  162}
@@ -60,8 +60,8 @@ set follower_rows {8 22 22 22 22 22 22 22}
 # the gate beside the device and a gate of "drain" tied to the drain; kinds
 # without an index are single fingers or dummies
 set set_well {
-    {shift drain pwset pwset} {mirror.1 repb level vss} {replica_n.1 repb gate vss} {shift level vdd pwset}
-    {replica_n.2 repb gate vss} {mirror.2 repb level vss} {shift drain pwset pwset}
+    {shift drain pwset pwset} {replica_n repb gate vss} {shift level vdd pwset} {mirror repb level vss}
+    {shift drain pwset pwset}
 }
 set follower_finger {follower level fold pwd}
 set follower_dummy {follower drain pwd pwd}
