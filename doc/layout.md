@@ -1,6 +1,6 @@
 # Ring core layout
 
-The ring core tileclock_ring is drawn by layout/tileclock_ring.tcl, a Magic script that places the kit's device generators (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1) and draws the wiring by hand. Every size comes from the tables at the top of the script, so a change of size in ip/ is one line there, and LVS against ip/ catches any drift. `make layout` writes build/layout/tileclock_ring.gds and the well table beside it, and `make pex` writes the completed netlist build/pex/tileclock_ring.spice that signoff simulates. The block is 120.1 by 102.3 um (12 283 um2).
+The ring core tileclock_ring is drawn by layout/tileclock_ring.tcl, a Magic script that places the kit's device generators (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1) and draws the wiring by hand. Every size comes from the tables at the top of the script, so a change of size in ip/ is one line there, and LVS against ip/ catches any drift. `make layout` writes build/layout/tileclock_ring.gds and the well table beside it, and `make pex` writes the completed netlist build/pex/tileclock_ring.spice that signoff simulates. The block is 123.8 by 97.0 um (12 004 um2, tileclock_ring.area_um2 of `signoff run signoff/tileclock_ring.toml --only drc,lvs`).
 
 ![ring layout](plots/ring_layout.png)
 
@@ -8,14 +8,14 @@ The plot is drawn from the GDS by scripts/layout_png.py (`make layout_png`).
 
 ## Floorplan
 
-The three cells stand in the middle of the block at a pitch of 13.6 um, and their band banks sit below them at a pitch of 22.4 um, the width that two double capacitors and two pairs of holders need side by side. The cells stand 4 um left of the centre of bank 2, so bank 1 lies 4.8 um left of cell 1 and bank 3 12.8 um right of cell 3 (Stage node capacitance gives the reason). The footer and the supply and band spines are in a 13 um block on the left, and the start kick lies above bank 1. The well bias generator is on the right, and the four well bypass capacitors fill the bottom row. From the top, a stage holds:
+The three cells stand in the middle of the block at a pitch of 13.6 um, and their band banks sit below them at a pitch of 22.4 um, the width that two double capacitors and two pairs of holders need side by side. The cells stand 4 um left of the centre of bank 2, so bank 1 lies 4.8 um left of cell 1 and bank 3 12.8 um right of cell 3 (Stage node capacitance gives the reason). The footer and the spines of the supplies, the band pins and RING_EN are in a 14 um block on the left, and the start kick lies above bank 1. The well drive (tileclock_bias) takes the right of the block and a row along the bottom (Well drive). From the top, a stage holds:
 
 | Row | Contents | Well |
 |---|---|---|
 | varactors | M3 and M4, gates on VC | one n-well each, on its stage node |
-| loads | M5 to M10 and two dummies, gate contacts towards the bus | VNW, shared by the three stages and the generator's p-channel devices |
+| loads | M5 to M10 and two dummies, gate contacts towards the bus | VNW, shared by the three stages and the drive's n-well clamp |
 | bus | the six stage nodes, 1 um apart | |
-| main pairs | M1, M2 and two dummies, gate contacts towards the bus | VPW over deep n-well, shared with the generator's replica and mirror |
+| main pairs | M1, M2 and two dummies, gate contacts towards the bus | VPW over deep n-well |
 | band capacitors | double over unit, N side left and P side right (bank 1 mirrored) | |
 | holders | the four long p-channel plate holders | n-well on VDD |
 | switches | the four band switches and the D2S input copies (stages 1 and 2) | substrate |
@@ -38,7 +38,24 @@ The start kick sits at the end of the s1p jog, where the jog's metal 4 meets its
 
 In every cell the input spines lie nearest the centre (main inputs at 0.6 um, auxiliary inputs at 1.4 um) and the stage spines outside them (2.2 um). The outer cells' input spines end the bus tracks, so this keeps every bus track short.
 
-The bus runs in phase order (s1p, s2p, s3p, s1n, s2n, s3n), so neighbouring tracks are 60 degrees apart and no complementary pair is adjacent. In the channels the output tracks lie next to the rows. In B1 and C1 a well or footer track lies between the two outputs, and the output whose stubs cross more tracks alternates from channel to channel, so the two outputs of a stage carry nearly the same wiring. The vpw track of C1 runs only under the well bias generator, because next to the outn track it loaded outn 0.8 fF more than outp. In channel A the two outputs' drain segments lie on the two halves of the row and share the track nearest it.
+The bus runs in phase order (s1p, s2p, s3p, s1n, s2n, s3n), so neighbouring tracks are 60 degrees apart and no complementary pair is adjacent. In the channels the output tracks lie next to the rows. In B1 and C1 a well or footer track lies between the two outputs, and the output whose stubs cross more tracks alternates from channel to channel, so the two outputs of a stage carry nearly the same wiring. No vpw track runs in C1, because next to the outn track it loaded outn 0.8 fF more than outp. In channel A the two outputs' drain segments lie on the two halves of the row and share the track nearest it.
+
+## Well drive
+
+The drive's parts stand where their wells allow, with its own channels and spines, drawn by the same rules as the stages. Two spines pass down between bank 3 and the drive, their metal 3 at least 1.2 um from the band capacitors' bottom plates (capm.2b): VPW from its track in channel B2 and VNW from its track in channel A, both to the drive row.
+
+| Part | Place | Size (um) |
+|---|---|---|
+| n-well clamp xclampn | in VNW, hanging from the right end of the loads' row: four rows of 30 fingers of 5 um, each row two mirrored halves with n-tap columns at its ends and between them, the rows facing across channels of one track (vnw where the gates meet, VDD where the sources do) | 34.4 by 28.8 of n-well |
+| drive node's capacitor xholdpwd, 32 by 32 um | over the clamp, its top plate taken down in metal 4 to the pwd spine and its bottom plate to a VSS track below the clamp's guard rings | |
+| follower xfollower, restore xrestore, set well | the drive's deep n-well, 6.7 um below the clamp's n-well (its ring, then 4.5 um, nwell.7): eight rows in channels d0 to d8, spines of level, pwd, fold and VDD on its left and of VSS, pwset, repb and rsup on its right | 38.3 by 31.0 of deep n-well |
+| level's capacitor xholdlevel, 24 by 24 um | over the follower's rows, between its spines, its plates taken sideways in metal 4 to the level and VSS spines | |
+| drive row | along the bottom of the block, under the band banks and the deep n-well: the enable inverter and the switches in n-well on VDD, the n-channel switches, sink and join, the level clamp, the reference diode, the set sink, the sense device and the preset on the substrate, then the feed pair and the loop and shunt devices under the follower's fold spine, and the replica load in an n-well of its own straight below the set well | 102 long |
+| pull-up chains xsource1 to 5 and xreference1 to 5 | two columns of five between the drive row and channel E of the band banks, the second mirrored, so that both send their gates and supplies to the spines between them | 22.6 wide each |
+
+A mim capacitor needs no spacing to a well or a device, so both capacitors lie over devices whose wiring stays in metal 1 and 2, with every spine of metal 3 at least 1.2 um from their bottom plates. Their bottom plates are on VSS and screen the wiring below them. The fold node, the follower's drain and the shunt's gate, sets the second pole of the p-well follower, so its devices stand under the fold spine, and VDD runs between the fold and pwd tracks in the channels that have a VDD track (Well drive on the extraction).
+
+The drive's channels are planned before they are drawn. Every stub and spine that will reach a channel is listed with its net and x, and nets whose pieces do not come near each other share a track. In d1 the set well's gates take the lower track, so that their stubs do not pass the level track that the second row's gate stubs come down to.
 
 ## Matching
 
@@ -50,7 +67,18 @@ Each finger is its own generator instance with its own diffusion, so the order o
 | M5, M10 and the loads M6 to M9 | dummy, M6, M9, M5, M7, M8, M10, M9, M6, dummy |
 | M3, M4 | mirrored wells either side of the cell centre |
 
-The right half of every row is a mirror image of the left. Dummies have gate, source and drain on their own well (vnw or vpw), so they draw no junction current and LVS drops them. The main-pair dummies join source and drain to their gate in metal 1 and reach vpw through the gate's stub to channel B2. A width whose half is off the 0.005 um grid is split into fingers on the 0.01 um grid, the last finger taking the rest.
+The right half of every row is a mirror image of the left. Dummies have gate, source and drain on their own well (vnw, vpw, pwd or pwset), so they draw no junction current and LVS drops them. The main-pair dummies join source and drain to their gate in metal 1 and reach vpw through the gate's stub to channel B2. A width whose half is off the 0.005 um grid is split into fingers on the 0.01 um grid as evenly as the grid allows, the first fingers 0.01 um wider.
+
+The well drive's matching:
+
+| Devices | Arrangement |
+|---|---|
+| follower xfollower (162 fingers) and set follower xshift | xshift stands on the array's vertical axis, in the first row with eight follower fingers. The first row is dummy, 4 follower fingers, restore, dummy, the set well, dummy, restore, 4 follower fingers, dummy. The other seven rows are two mirrored halves of 11 fingers with a dummy at the outer end and a p-tap column between them. Every finger is L 0.5 um with its gate along one axis, and each row is a mirror image about xshift |
+| replica xreplican and mirror xmirror | in the set well on either side of xshift: dummy, xreplican, xshift, xmirror, dummy, each one finger as in the schematic |
+| replica load xreplicap | in its own n-well 16 um below the set well |
+| n-well clamp xclampn | in VNW, next to the loads, inside the guard rings that follow VNW |
+
+The follower's 69 um in 162 fingers is off the 0.01 um grid (0.426 um a finger), so 96 fingers are 0.43 um and 66 are 0.42 um, 69.00 um in all. The left half of the array takes the odd-numbered fingers and the right half the even ones, so that mirrored fingers have one width. xmirror (1.8 um) and xreplican (0.84 um) are single fingers. Split into two, each half falls on a narrower threshold of the kit's models, and the p-well moved by 77 mV at tt (doc/failures/set-well-finger-split.md).
 
 The auxiliary inputs take the stage two back from the bus. For each stage the script puts AUXP and AUXN on the two channel tracks that make their spines to the bus most nearly equal, and the main inputs take their tracks by the same rule. The bus tracks of a complementary pair are 3 um apart, so the spines still differ, by 2.4 um for the auxiliary inputs (channel tracks 0.6 um apart) and by 1.8 um for the main inputs (1.2 um apart). The spines lie mirrored about the cell centre, and so do the local tracks of the auxiliary inputs. The local tracks of the main inputs do not, since M1 takes the outer fingers and M2 the inner ones: the INP track of a stage is 2.3 um longer than the INN track.
 
@@ -59,36 +87,41 @@ The auxiliary inputs take the stage two back from the bus. For each stage the sc
 | Well | Net | Taps |
 |---|---|---|
 | varactor n-well, one per stage node | s1p to s3n | an n-tap strip under the varactor, tied to the node |
-| loads' n-well | vnw | n-tap columns at both ends of every row |
+| loads' and clamp's n-well | vnw | n-tap columns at both ends of every load row, and at both ends and the middle of every clamp row |
 | p-well over deep n-well | vpw | p-tap columns at both ends of every row, inside the ring |
-| deep n-well and its n-well ring | VDD | the kit's ring with metal 1, tied to VDD on every side |
+| drive node's p-well over the drive's deep n-well | pwd | p-tap columns at both ends and in the middle of every follower row |
+| set well, a p-well inside an n-well ring in the same deep n-well | pwset | p-tap columns at both ends of the set well |
+| both deep n-wells and their n-well rings | VDD | the kit's ring with metal 1, tied to VDD on every side |
+| the set well's n-well ring, inside the drive's deep n-well | VDD | n-tap columns in its two sides, on the VDD track of d0 |
 | guard ring around VNW | VDD | an n-tap ring with metal 1 |
-| holders' and pull-ups' n-wells | VDD | n-tap columns |
+| replica load's n-well | repa | n-tap columns at both ends |
+| holders', chains' and the drive row's switch n-wells | VDD | n-tap columns |
 | substrate | VSS | p-tap columns beside every n-channel group, and a p-tap ring around VNW |
 
-The deep n-well is drawn by the kit's sky130::deep_nwell_draw. In Magic the p-well inside it is a node of its own, and the extracted netlist has every main pair, replica and mirror body on vpw. The n-wells keep 4.5 um from the deep n-well (nwell.7). The bus and channels B1 and B2 fill that space above it, and channels C1 and J with the band capacitors below it.
+The deep n-wells are drawn by the kit's sky130::deep_nwell_draw. In Magic the p-well inside one is a node of its own, and the extracted netlist has every main-pair body on vpw, every follower and restore body on pwd and the bodies of xshift, xreplican and xmirror on pwset. Two n-well columns, from the kit's ring up through the first row, and a strip between the first two rows close off the set well inside the drive's deep n-well. Each keeps 0.35 um from the n diffusion on either side. The other n-wells keep 4.5 um from both deep n-wells (nwell.7). Above the main pairs' deep n-well the bus and channels B1 and B2 fill that space, and below it channel C1, the jogs and the band capacitors. Between the clamp and the drive's deep n-well it holds the VSS track of the clamp's ties, and the drive row's devices lie 6.9 um or more below the drive's deep n-well.
 
 ## Guard rings
 
-A power-management chip injects microamperes to milliamperes into the substrate. A current drawn out of VNW, or pushed into VPW, raises the forward bias of that well and turns on its parasitic bipolar (p+ source, VNW and substrate, or n+ source, VPW and deep n-well). Three rings keep the carriers of the substrate away from the two wells.
+A power-management chip injects microamperes to milliamperes into the substrate. A current drawn out of VNW, or pushed into VPW, raises the forward bias of that well and turns on its parasitic bipolar (p+ source, VNW and substrate, or n+ source, VPW and deep n-well). Four rings keep the carriers of the substrate away from the wells. VNW runs on from the loads' row to the clamp, whose rows hang below its right end, so the two rings around it follow that L-shaped well.
 
 | Ring | Net | Drawn as | Tied |
 |---|---|---|---|
-| p-tap ring around VNW | VSS | p tap 0.41 um wide, 0.155 um outside VNW, with contacts and li all round | to the VSS track of channel Ch1 at both short sides and by a strap in every gap between the rows that share VNW (six places) |
-| n-well ring around the p-tap ring | VDD | n-well 0.9 um wide, at least 1.27 um from VNW, with an n tap, contacts and li all round | to the VDD track of channel A at both short sides and by a strap in every gap (six places), and to the deep n-well ring by five straps |
-| deep n-well ring | VDD | the kit's n-well ring and n tap (sky130::deep_nwell_draw) | down to a VDD track in channel C1 in every gap between the main pairs and at both lower corners (six places), up to the n-well ring above in every gap and at both upper corners (six places), and to the ring track in the middle of the left side |
+| p-tap ring around VNW | VSS | p tap 0.41 um wide, 0.155 um outside VNW, with contacts and li all round | to the VSS track of channel Ch1 by a strap in each gap between the stage rows and right of stage 3 (three places) and at both short sides, and below the clamp by five straps down to the VSS track between the clamp and the drive's deep n-well |
+| n-well ring around the p-tap ring | VDD | n-well 0.9 um wide, at least 1.27 um from VNW, with an n tap, contacts and li all round | to the VDD track of channel A by a strap in each gap (three places) and at both short sides, to the main pairs' deep n-well ring by four straps, and below the clamp to the drive's deep n-well ring by four straps |
+| main pairs' deep n-well ring | VDD | the kit's n-well ring and n tap (sky130::deep_nwell_draw) | down to a VDD track in channel C1 in both gaps between the main pairs and at both lower corners (four places), up to the n-well ring above in both gaps and at both upper corners (four places), and to the ring track in the middle of the left side |
+| drive's deep n-well ring | VDD | the kit's n-well ring and n tap | on each side to the VDD tracks of channels d0, d4 and d8 (three places), at the bottom up to the VDD track of d0 by two straps, and at the top to the clamp's n-well ring by four straps |
 
 The p-tap ring holds the substrate around VNW at VSS and takes the holes that the parasitic pnp of the loads and other injectors put into it. Electrons, the minority carriers of the substrate, pass under a p tap. An n-well at VDD collects them, so the n-well ring outside the p-tap ring takes the electrons that would otherwise reach VNW and draw current out of it. The deep n-well collects electrons itself and shields VPW from the substrate, and its ring keeps it at VDD while it does.
 
-No p-tap ring is drawn outside the deep n-well ring. It would collect holes, and holes cannot reach VPW through a deep n-well held at VDD. The substrate around the deep n-well is held at VSS by the lower side of the p-tap ring above it, the footer taps on its left and the taps of the substrate row of the generator on its right.
+No p-tap ring is drawn outside a deep n-well ring. It would collect holes, and holes cannot reach a p-well through a deep n-well held at VDD. The substrate around the main pairs' deep n-well is held at VSS by the lower side of the p-tap ring above it and the footer taps on its left, and that around the drive's by the p-tap ring of the clamp above it and the taps of the drive row below it.
 
-Every ring is continuous in its diffusion and li. The stubs of the rows inside a ring cross its long sides in metal 1, so the metal 1 of a ring runs only where no stub crosses, and keeps 0.5 um from each crossing stub to keep the coupling of the stage nodes to the rings low. Each strap lands on a contact of every ring of its net that it crosses. The long sides of the rings cross the three stages alike, and the straps stand in the gaps between the rows at the same distance from each stage, so no ring lies nearer the wiring of one stage than of another. The long sides of the n-well ring run where no stub crosses (between channels A and Ch1, and between the bus and channel B1), and the deep n-well ring carries its own VDD track in channel C1, next to the VSS track. The rings follow the well and the rows in the script, so a change of the rows of the generator moves them with it.
+Every ring is continuous in its diffusion and li. The stubs of the rows inside a ring cross its long sides in metal 1, so the metal 1 of a ring runs only where no stub crosses, and keeps 0.5 um from each crossing stub to keep the coupling of the stage nodes to the rings low. Each strap lands on a contact of every ring of its net that it crosses. The long sides of the rings cross the three stages alike, and the straps stand in the gaps between the rows at the same distance from each stage, so no ring lies nearer the wiring of one stage than of another. The long sides of the n-well ring run where no stub crosses (between channels A and Ch1, and between the bus and channel B1), and the main pairs' deep n-well ring carries its own VDD track in channel C1, next to the VSS track. The clamp's channels lie inside the well, so only its top row's stubs to channel A cross the rings, as the loads' stubs do. The rings follow the wells and the rows in the script, so a change of the clamp's rows moves them with it.
 
 Substrate injectors (power switches and their drivers, ESD structures, and any junction that can be forward-biased into the substrate) must be placed at least 50 um from the outline of the block, and should carry their own guard rings. Electrons injected into the p substrate diffuse tens of micrometres before they recombine. The rings collect most of those that come near, but not those that pass deeper than the n-well, so distance is what lets most of them recombine or reach other taps first. The 50 um is a layout rule of this block, not a measured or simulated figure.
 
 ## Ports
 
-Every port is labelled on metal 2 in the top cell, and the internal wells carry labels vnw and vpw.
+Every port is labelled on metal 2 in the top cell, and the ring's wells carry labels vnw and vpw.
 
 | Port | Place |
 |---|---|
@@ -110,12 +143,14 @@ Figures from `make pex` at this version:
 
 | Net | Class | Magic's lump (um2, um) | Placed on | Taps in it (um2, um) | Magic's total on the net (um2, um) | Completed (um2, um) |
 |---|---|---|---|---|---|---|
-| VSS | p-channel | 87.11, 492.4 | source of the s1n varactor | 61.22, 306.8 | 100.06, 585.1 | 25.89, 185.5 on 12 terminals |
-| VSS | n-channel | 15.53, 125.7 | source of the D2S input copy on s1n | 0, 0 | 29.90, 241.0 | 15.53, 125.7 on 32 terminals |
-| vpw | n-channel | 9.19, 72.1 | a main-pair dummy | 0, 0 | 14.12, 111.3 | 9.19, 72.1 on 15 terminals |
-| vnw | p-channel | 2.11, 22.1 | a load dummy | 0, 0 | 3.22, 33.8 | 2.11, 22.1 on 13 terminals |
+| VSS | p-channel | 137.28, 740.4 | source of the s1p varactor | 111.39, 554.8 | 150.23, 833.1 | 25.89, 185.5 on 12 terminals |
+| VSS | n-channel | 22.45, 180.9 | source of the D2S input copy on s1n | 0, 0 | 43.73, 351.5 | 22.45, 180.9 on 45 terminals |
+| vpw | n-channel | 17.81, 141.9 | a main-pair dummy | 0, 0 | 31.35, 251.0 | 17.81, 141.9 on 33 terminals |
+| vnw | p-channel | 176.56, 1294.8 | a load dummy | 0, 0 | 352.14, 2579.3 | 176.56, 1294.8 on 133 terminals |
+| pwd | n-channel | 31.00, 336.2 | a follower dummy | 0, 0 | 59.76, 646.4 | 31.00, 336.2 on 211 terminals |
+| pwset | n-channel | 1.71, 15.8 | a set well dummy | 0, 0 | 3.17, 28.8 | 1.71, 15.8 on 7 terminals |
 
-Only the first lump loads a circuit node. The varactor's body is its stage node, so the lump, which holds the diffusion of the p-tap ring around VNW as well, would put all of its junction on s1n (doc/failures/extraction-junction-lumping.md, doc/failures/guard-ring-varactor-lump.md). The other three sit on devices whose terminals are all on the net of the lump, or on VSS in the substrate, where the junction is shorted.
+Only the first lump loads a circuit node. The varactor's body is its stage node, so the lump, which holds the diffusion of the p-tap ring around VNW as well, would put all of its junction on s1p (doc/failures/extraction-junction-lumping.md, doc/failures/guard-ring-varactor-lump.md). Which varactor Magic picks changes from one drawing to the next. The others sit on devices whose terminals are all on the net of the lump, or on VSS in the substrate, where the junction is shorted. Magic writes the lump on vnw, which holds the drains of the 120 clamp fingers, with a scale suffix (ps=1.29482k), which the completion reads (doc/failures/completion-scale-suffix.md).
 
 ### Mim plate terms
 
@@ -126,59 +161,70 @@ Magic adds between the two plates of every cap_mim_m3_1 a capacitance that the k
 | band unit, each stage node to its plate | 5.85 | 3.49 | 3.76 to 3.83 | 0.27 to 0.35 |
 | band double, each stage node to its plate | 8.27 | 6.63 | 7.08 to 7.29 | 0.45 to 0.66 |
 | start kick, RING_EN to s1p | 2 | 0.51 | 0.63 | 0.13 |
-| ramp, VDD to vpw and vnw to VSS | 12 | 13.41 | 62.32 and 65.06 | 48.91 and 51.65 |
-| bypass, VDD to vnw and vpw to VSS | 24 | 51.08 | 70.49 and 68.36 | 19.41 and 17.27 |
+| level, level to VSS | 24 | 51.08 | 76.80 | 25.72 |
+| drive node, pwd to VSS | 32 | 89.64 | 113.16 | 23.52 |
 
-On a band capacitor Magic's placed line is 7 to 10% over the lone cell's term. The rest, 0.27 to 0.66 fF, is taken as coupling of the node's other wiring to the bottom plate (the stage spine runs on in metal 4 across both capacitors), and it stays. The lines of the ramp and bypass capacitors also hold the wiring and well coupling of their nets.
+On a band capacitor Magic's placed line is 7 to 10% over the lone cell's term. The rest, 0.27 to 0.66 fF, is taken as coupling of the node's other wiring to the bottom plate (the stage spine runs on in metal 4 across both capacitors), and it stays. The lines of the drive's two capacitors also hold the wiring of their nets below the bottom plates.
 
 ### Well junctions
 
 Magic extracts each n-well only as 120 aF/um2 of area capacitance to the substrate, with no sidewall and no well diode, and the p-well over deep n-well as 120 aF/um2 to the deep n-well. The completion takes the well table that the drawing script writes (build/layout/tileclock_ring.wells) and adds each junction as a capacitor between its two nets. The value is the kit's junction capacitance at the running bias, area plus edge, less the area part that Magic already holds. The kit's figures are those of its parasitic diode models sky130_fd_pr__model__parasitic__diode_ps2nw, _pw2dn and _ps2dn. The kit's parasitic diodes themselves can't go in, because signoff matches the given netlist against the schematic device by device, and a diode that the schematic lacks fails the match.
 
-The bias is that of every extraction so far: stage nodes at 0.89 V, vnw 0.44 V under VDD and vpw at 0.15 V, from an earlier run of bench cellop at tt. Bench cellop now gives 0.835 V, 0.472 V under VDD and 0.172 V (`signoff sim benches/blocks.toml cellop --corner tt`), at which each stage node would carry 0.3 fF more of well and source and drain junction.
+The biases are those of bench cellop at tt (`signoff sim benches/blocks.toml cellop --corner tt`), which holds one cell at balance on the well drive: the stage nodes at 0.842 V, vnw 0.452 V under VDD (1.348 V), vpw at 0.114 V, the footer at 0.025 V, the drive's wells pwd and pwset at 0.115 V and repa at 1.263 V. Bench wellbias at tt on the schematic ring gives the ring's wells within 1 mV of these (0.453 and 0.114 V). The extractions before this one took the stage nodes at 0.89 V, vnw 0.44 V under VDD and vpw at 0.15 V.
 
 Figures from `make pex` at this version:
 
 | Junction | Area (um2) | Edge (um) | Kit at bias (fF) | Magic (fF) | Added (fF) |
 |---|---|---|---|---|---|
-| varactor well to substrate, each stage node | 43.6 | 27.5 | 15.20 | 5.23 | 9.97 |
-| vnw to substrate | 118.4 | 134.4 | 63.66 | 14.21 | 49.46 |
-| vpw to deep n-well (VDD) | 259.1 | 138.8 | 101.45 | 31.09 | 70.36 |
-| deep n-well to substrate | 406.3 | 150.2 | 106.83 | 48.75 | 58.07 |
+| varactor well to substrate, each stage node | 43.6 | 27.5 | 15.35 | 5.23 | 10.11 |
+| vnw (loads and clamp) to substrate | 1104.9 | 252.0 | 165.36 | 132.59 | 32.78 |
+| vpw to deep n-well (VDD) | 144.4 | 80.8 | 57.20 | 17.33 | 39.88 |
+| main pairs' deep n-well to substrate | 231.9 | 92.3 | 64.95 | 27.83 | 37.12 |
+| pwd to the drive's deep n-well (VDD) | 953.5 | 146.9 | 273.95 | 114.42 | 159.52 |
+| pwset to the drive's deep n-well (VDD) | 70.8 | 33.9 | 26.49 | 8.49 | 18.00 |
+| drive's deep n-well to substrate | 1184.6 | 141.6 | 131.30 | 142.15 | 0 |
+| replica load's n-well (repa) to substrate | 4.5 | 8.7 | 4.02 | 0.54 | 3.48 |
 | holders' n-well to substrate | 80.2 | 132.8 | 57.80 | 9.62 | 48.18 |
-| pull-ups' n-well to substrate | 338.2 | 75.1 | 46.48 | 40.59 | 5.89 |
-| guard ring around VNW to substrate | 139.9 | 311.0 | 133.10 | 16.79 | 116.30 |
+| each chain's n-well to substrate | 184.2 | 61.4 | 33.67 | 22.11 | 11.56 |
+| the drive row's two switch n-wells to substrate | 12.8 and 13.2 | 14.8 | 6.61 and 6.64 | 1.54 and 1.59 | 5.07 and 5.06 |
+| guard ring around VNW to substrate | 240.8 | 535.0 | 228.98 | 28.89 | 200.09 |
+
+Magic already holds more than the kit gives the drive's deep n-well at 1.8 V, so nothing is added there.
 
 ### Against the schematic
 
-`tclsh scripts/ring_compare.tcl build/pex/tileclock_ring.spice` sums the fingers of each device of ip/tileclock_ring.spice and its children in the completed netlist and compares them. Every schematic device is there with its width and with the schematic's source and drain area on each net, and every mim capacitor has the schematic's size. The twelve dummies (six main-pair and six load fingers, every terminal on vpw or vnw) are the only devices that the schematic lacks. Perimeters agree on the devices of one finger. A device drawn as several fingers has 0.58 um more perimeter on each net for each finger after the first, because every finger has its own diffusion ends: the main pairs (10.96 against 10.38 um), the diode loads (3.44 against 2.86 um), the p-well mirror (4.56 against 3.98 um) and the footer (33.48 against 30.58 um). The completed netlist keeps the drawn values.
+`tclsh scripts/ring_compare.tcl build/pex/tileclock_ring.spice` sums the fingers of each device of ip/tileclock_ring.spice and its children in the completed netlist and compares them. Every schematic device is there with its width, and every mim capacitor has the schematic's size. The 32 dummies (six main-pair, six load, 18 follower and two set well fingers, every terminal on vpw, vnw, pwd or pwset) are the only devices that the schematic lacks. Perimeters agree on the devices of one finger. A device drawn as several fingers has 0.58 um more perimeter on each net for each finger after the first, because every finger has its own diffusion ends: the main pairs (10.96 against 10.38 um), the diode loads (3.44 against 2.86 um) and the footer (33.48 against 30.58 um).
 
-`signoff run signoff/tileclock_ring.toml --only lvs,pex` passes on this netlist (94 devices and 8 ports match), which holds 1127.9 fF of capacitor lines (tileclock_ring.wiring_fF).
+The script exits with 1 at this version, because five of the drive's devices (xclampn, xfollower, xshunt, xjoin and xrestore) carry about twice the schematic's diffusion area on the nets between their fingers. The schematic gives them nf and the areas of shared diffusion, while each finger here has its own (doc/failures/drive-finger-diffusion.md). The completed netlist keeps the drawn values.
+
+`signoff run signoff/tileclock_ring.toml --only lvs,pex` passes on this netlist (108 devices and 8 ports match), which holds 2334.9 fF of capacitor lines (tileclock_ring.wiring_fF).
 
 ## Stage node capacitance
 
-`make layout pex` at this version writes the table below (build/pex/tileclock_ring.nodes). For each node it gives the capacitor lines of Magic's netlist, those of the completed netlist (well junctions added, plate terms taken out), the source and drain junctions at the tt bias, and the sum of the last two. The junctions are those of every source and drain on the node, and of every source and drain in a well or body that is the node (the varactors on their stage nodes, the loads on vnw, the main pairs on vpw). A junction between a net and itself is left out, and gate and mim device capacitance are not in the table. The junction parameters of nfet_01v8 and pfet_01v8 are read from the kit's $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, with the parameters of section tt of sky130.lib.spice, and enter BSIM4's area, isolation-edge and gate-edge terms, linear in forward bias. At the models' 30 C these give ngspice's own junction capacitance of a lone device to four digits (two cases are in tests/cases/completion.test), and the 3 K down to tt changes them by under 0.3%. Besides the bias above, the footer node is at 0.027 V and the generator's replica nodes at 1.34 and 0.51 V (bench cellop at tt).
+`make layout pex` at this version writes the table below (build/pex/tileclock_ring.nodes). For each node it gives the capacitor lines of Magic's netlist, those of the completed netlist (well junctions added, plate terms taken out), the source and drain junctions at the tt bias, and the sum of the last two. The junctions are those of every source and drain on the node, and of every source and drain in a well or body that is the node (the varactors on their stage nodes, the loads and the clamp on vnw, the main pairs on vpw). A junction between a net and itself is left out, and gate and mim device capacitance are not in the table. The junction parameters of nfet_01v8 and pfet_01v8 are read from the kit's $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, with the parameters of section tt of sky130.lib.spice, and enter BSIM4's area, isolation-edge and gate-edge terms, linear in forward bias. At the models' 30 C these give ngspice's own junction capacitance of a lone device to four digits (two cases are in tests/cases/completion.test), and the 3 K down to tt changes them by under 0.3%. The biases are those of Well junctions.
 
 | Node | Magic (fF) | Completed (fF) | Junctions (fF) | Total (fF) |
 |---|---|---|---|---|
-| s1p | 41.41 | 40.75 | 10.22 | 50.97 |
-| s1n | 40.21 | 40.06 | 10.22 | 50.28 |
-| s2p | 40.11 | 39.95 | 10.22 | 50.18 |
-| s2n | 40.02 | 39.87 | 10.22 | 50.09 |
-| s3p | 40.03 | 39.87 | 10.22 | 50.10 |
-| s3n | 39.98 | 39.82 | 10.22 | 50.05 |
-| VC | 20.94 | 20.94 | 0 | 20.94 |
-| vnw | 157.55 | 142.51 | 24.09 | 166.60 |
-| vpw | 155.71 | 161.58 | 38.08 | 199.65 |
+| s1p | 41.18 | 40.66 | 10.29 | 50.95 |
+| s1n | 40.15 | 40.14 | 10.29 | 50.43 |
+| s2p | 40.04 | 40.03 | 10.29 | 50.33 |
+| s2n | 39.96 | 39.95 | 10.29 | 50.24 |
+| s3p | 39.89 | 39.88 | 10.29 | 50.17 |
+| s3n | 39.90 | 39.89 | 10.29 | 50.18 |
+| VC | 21.02 | 21.02 | 0 | 21.02 |
+| vnw | 431.40 | 464.18 | 448.63 | 912.81 |
+| vpw | 83.63 | 123.51 | 55.60 | 179.11 |
 
-With the start kick on s1p set apart (its lone cell's bottom plate holds 0.76 fF to the substrate, and 0.13 fF of its line to RING_EN is left), s1p carries 50.08 fF. The six stage nodes then span 50.05 fF (s3n) to 50.28 fF (s1n), 0.46%, well within the 3% that they must agree to. The same table for the drawing of commit 8dec03f, with the kick set apart in the same way, spans 50.04 fF (s2p) to 51.78 fF (s1n), 3.5% (doc/failures/stage-node-asymmetry.md). The mean of the six fell from 50.75 to 50.13 fF.
+With the start kick on s1p set apart (its lone cell's bottom plate holds 0.76 fF to the substrate, and 0.13 fF of its line to RING_EN is left), s1p carries 50.06 fF. The six stage nodes then span 50.06 fF (s1p) to 50.43 fF (s1n), 0.74%, well within the 3% that they must agree to. On the drawing with the former generator they spanned 50.05 to 50.28 fF, 0.46%. Two changes are the same on every node: the lower common mode of the new bias (0.842 V against 0.89 V) adds 0.07 fF of source and drain junction and 0.14 fF of varactor well junction. The rest is wiring, where s1p lost 0.31 fF to VSS, s3p 0.21 fF to VDD and 0.11 fF to vpw, and s3p gained 0.09 fF to band0 and to VSS. The left block grew by one spine, which moves the footer and every cell 1 um to the right, and the main pairs' deep n-well now ends at stage 3 as it begins at stage 1.
+
+vnw now carries the clamp: 448.63 fF of its junctions is the p+ source of the 120 clamp fingers on VDD, 0.452 V forward of the well, and most of Magic's 431.40 fF is the clamp's wiring under the drive node's capacitor.
 
 The completed netlist's lines of each node, by the net at their other end (`tclsh scripts/node_nets.tcl build/pex/tileclock_ring.spice`, fF):
 
 | Towards | s1p | s1n | s2p | s2n | s3p | s3n |
 |---|---|---|---|---|---|---|
 | band plates | 1.01 | 0.87 | 0.84 | 0.95 | 0.80 | 1.04 |
-| band0 | 0.08 | 0.08 | 0.09 | 0.09 | 0.08 | 0.09 |
+| band0 | 0.08 | 0.08 | 0.09 | 0.09 | 0.17 | 0.09 |
 | band1 | 0.21 | 0.21 | 0.22 | 0.20 | 0.19 | 0.19 |
 | foot | 2.37 | 1.68 | 2.35 | 1.69 | 2.22 | 1.62 |
 | ring_en | 0.13 | 0.02 | 0 | 0 | 0 | 0 |
@@ -189,12 +235,12 @@ The completed netlist's lines of each node, by the net at their other end (`tcls
 | s3n | 0.94 | 0.70 | 1.10 | 1.90 | 3.13 | |
 | s3p | 0.76 | 2.34 | 2.28 | 0.74 | | 3.13 |
 | vc | 0.77 | 0.73 | 0.77 | 0.73 | 0.76 | 0.73 |
-| vdd | 3.34 | 3.50 | 3.27 | 3.53 | 3.37 | 3.86 |
-| vnw | 1.38 | 1.79 | 1.39 | 1.80 | 1.39 | 2.03 |
-| vpw | 1.64 | 1.44 | 1.23 | 1.50 | 0.93 | 1.89 |
-| vss | 11.88 | 10.94 | 10.84 | 10.95 | 10.91 | 10.64 |
-| vss, well junction | 9.97 | 9.97 | 9.97 | 9.97 | 9.97 | 9.97 |
-| total | 40.75 | 40.06 | 39.95 | 39.87 | 39.87 | 39.82 |
+| vdd | 3.41 | 3.52 | 3.29 | 3.54 | 3.16 | 3.89 |
+| vnw | 1.38 | 1.79 | 1.39 | 1.80 | 1.38 | 2.03 |
+| vpw | 1.64 | 1.44 | 1.23 | 1.50 | 0.82 | 1.88 |
+| vss | 11.57 | 10.86 | 10.76 | 10.87 | 11.00 | 10.55 |
+| vss, well junction | 10.11 | 10.11 | 10.11 | 10.11 | 10.11 | 10.11 |
+| total | 40.66 | 40.14 | 40.03 | 39.95 | 39.88 | 39.89 |
 
 Four features of the drawing keep the nodes alike:
 
@@ -203,20 +249,55 @@ Four features of the drawing keep the nodes alike:
 - Bank 1 is mirrored and the kick sits at the end of the s1p jog, so the s1p bus track ends at the stage 1 spine like every other track ends at a spine.
 - No vpw track runs beside the outputs in channel C1.
 
-Within each stage the two outputs differ by at most 0.2 fF, though not line by line. The n-side nodes carry 0.4 to 0.6 fF more to vnw, since their output track in channel B1 lies next to the loads' row. The p-side nodes carry about 0.65 fF more to foot, since the main pairs' source stubs cross the outp track of channel C1 on their way to the foot track. The vpw lines range from 0.93 to 1.89 fF, and the input tracks of channel B2, on either side of its vpw track, account for part of that. s3n, the top bus track, carries the most to VDD (3.86 fF) from the n-well ring above the bus, and the least to the other stage nodes. VSS, vpw, vnw and foot are quiet, so these lines load the nodes in full.
+Within each stage the two outputs differ by at most 0.2 fF, though not line by line. The n-side nodes carry 0.4 to 0.6 fF more to vnw, since their output track in channel B1 lies next to the loads' row. The p-side nodes carry about 0.65 fF more to foot, since the main pairs' source stubs cross the outp track of channel C1 on their way to the foot track. The vpw lines range from 0.82 to 1.88 fF, and the input tracks of channel B2, on either side of its vpw track, account for part of that. s3n, the top bus track, carries the most to VDD (3.89 fF) from the n-well ring above the bus, and the least to the other stage nodes. VSS, vpw, vnw and foot are quiet, so these lines load the nodes in full.
+
+## Well drive on the extraction
+
+The benches below hold the drawn and extracted ring (build/pex/tileclock_ring.spice of this version) in place of ip/, and the schematic's figures are those of doc/well_drive.md. The ring runs in band 0 at VC 0.8 V. The drawn ring's figures come from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold -j 2 --out build/try/wb_ssc` (with its 20 mismatch samples), `signoff sim signoff/tileclock.toml inject --corner ss_cold --out build/try/inj_ssc` and `signoff sim signoff/tileclock.toml wellbias --corner tt --samples 0 --out build/try/wb_tt`.
+
+| Figure | Bench | Limit | Schematic | Drawn ring |
+|---|---|---|---|---|
+| VDD - VNW, running, ss_cold (V) | wellbias | | 0.602 | 0.603 |
+| VPW, running, ss_cold (V) | wellbias | | 0.582 | 0.568 |
+| largest bias, held and through a wake, ss_cold (V) | wellbias | at most 0.65 | 0.605 | 0.605 |
+| both wells within 10 mV after ring_en, ss_cold (ns) | wellbias | | 9.1 | 23.3 |
+| drive current with the ring running, ss_cold (uA) | wellbias | | 80 | 80.4 |
+| ring core current with the ring held, ss_cold (uA) | wellbias | | 0.27 | 0.27 |
+| VDD - VNW over 20 samples at ss_cold (V) | wellbias | | 0.602 to 0.603 | 0.602 to 0.603 |
+| VPW over 20 samples at ss_cold (V) | wellbias | | 0.566 to 0.598 | 0.556 to 0.587 |
+| largest bias over 20 samples at ss_cold (V) | wellbias | at most 0.65 | 0.604 to 0.618 | 0.605 to 0.613 |
+| n-well shift for 20 uA out of the well, ss_cold (mV) | inject | at most 30 | 9.8 | 9.8 |
+| p-well shift for 20 uA into the well, ss_cold (mV) | inject | at most 30 | 5.8 | 7.3 |
+| largest bias after 1 pC into either well, ss_cold (V) | inject | at most 0.65 | 0.642 | 0.636 |
+| largest bias during 10 pC, ss_cold (V) | inject | reported | 0.983 | 0.984 |
+| change 1 us after 10 pC, ss_cold (mV) | inject | at most 10 | 3.3 | 1.4 |
+| ring stopped after 10 pC, ss_cold | inject | 0 | 0 | 0 |
+| largest bias in sleep with 20 uA into either well, ss_cold (V) | inject | at most 0.1 | 0.046 | 0.046 |
+| VDD - VNW and VPW, running, tt (V) | wellbias | | 0.453 and 0.114 | 0.453 and 0.114 |
+| largest bias, held and through a wake, tt (V) | wellbias | at most 0.65 | 0.455 | 0.455 |
+| both wells within 10 mV after ring_en, tt (ns) | wellbias | | 4.9 | 10.8 |
+| phase margin of the p-well follower, ss_cold, tt and ff_cold (deg) | biasloop | at least 45 | 50.8, 79.3 and 77.9 | 42.7, 65.3 and 64.1, estimated |
+
+Every row of benches wellbias and inject holds at ss_cold on the drawn ring. The n-well agrees with the schematic to 1 mV. The p-well runs 14 mV lower at ss_cold, because the drawn follower is 162 separate fingers and sits on the set well as the design intends, where the schematic's single nf=162 device stands 19 mV above it (doc/failures/follower-fingers-pwell-ss-cold.md). The lower p-well takes 6 mV off its peak after 1 pC.
+
+The wells take 23 ns at ss_cold and 11 ns at tt to come within 10 mV after ring_en, two to two and a half times the schematic's figures, and the p-well passes its final value by 19 mV at ss_cold and by 45 mV at tt (18 mV on the schematic at tt). The drawn drive node and p-well carry several hundred femtofarads of wiring and junction that the schematic lacks, and the follower has less phase margin. Bench macro, whose settle row allows 40 ns from EN, has not been run on this layout.
+
+Bench biasloop opens the follower in a copy of ip/tileclock_bias.spice, so it does not see the drawing. With the drawn junction areas and the completed netlist's capacitance on fold and pwd put into that copy, the follower's margin at ss_cold falls to 42.7 deg, under the 45 deg of the project's row drive_loop_pm (doc/failures/drawn-follower-fold-margin.md). The fold node, the follower's drain, carries 113.0 fF of capacitor lines in the drawing, 72.6 fF of them to pwd, and 38.6 fF of junction against 24.2 fF in the schematic. Most of that is the drain wiring of the 162 fingers over their own p-well, which is pwd. This is open: the loop needs the drawn fold node in its design.
+
+At the crossing ss_cold_1v98 (ss, 1.98 V, -40 C), bench wellbias on the drawn ring gives VDD - VNW 0.622 V running and 0.624 V at wake (`signoff sim benches/crossings.toml wellbias --corner ss_cold_1v98 --samples 0`), against 0.621 and 0.624 V on the schematic and 0.656 and 0.674 V with the former generator.
 
 ## Tuning range
 
-Bench coverage at tt on the completed extraction of this layout (`signoff sim signoff/tileclock_ring.toml coverage --corner tt --out build/try/cov_tt`) gives the bands below. The first column is the clean-clone CI run on the first completion, which kept Magic's lumps and plate terms, and the second the same bench on the completion of commit aea5c66, before the guard rings and the changes of Stage node capacitance.
+Bench coverage at tt on the completed extraction of this layout (`signoff sim signoff/tileclock_ring.toml coverage --corner tt --out build/try/cov_tt`) gives the bands below. The first column is the clean-clone CI run on the first completion, which kept Magic's lumps and plate terms, and the second the same bench on the drawing with the former generator, from the version of this document before the drive was drawn.
 
-| Band at tt | CI run (MHz) | Commit aea5c66 (MHz) | Now (MHz) |
+| Band at tt | CI run (MHz) | Former generator (MHz) | Well drive (MHz) |
 |---|---|---|---|
-| 0 | 213.3 to 454.0 | 215.8 to 466.3 | 216.55 to 469.21 |
-| 1, chosen | 176.3 to 316.3 | 179.7 to 327.3 | 180.10 to 328.73 |
-| 2 | | 153.4 to 249.9 | 153.52 to 250.20 |
-| 3 | 130.9 to 195.3 | 134.5 to 203.4 | 134.57 to 203.55 |
+| 0 | 213.3 to 454.0 | 216.55 to 469.21 | 216.78 to 470.04 |
+| 1, chosen | 176.3 to 316.3 | 180.10 to 328.73 | 180.36 to 329.37 |
+| 2 | | 153.52 to 250.20 | 153.75 to 250.76 |
+| 3 | 130.9 to 195.3 | 134.57 to 203.55 | 134.77 to 203.97 |
 
-The search chooses band 1 with 11.81% margin, against 11.32% on commit aea5c66 and 7.58% in the CI run. The figures of 208.1 to 429.3 MHz for band 0 and 4.54% margin that the guard rings first gave came from a completion that still passed Magic's lump on to the s1n varactor (doc/failures/guard-ring-varactor-lump.md). The corners have not been run on this layout. The table below is from the CI run on the first completion, with the well bias of tileclock_bias in place:
+The search chooses band 1 with 12.03% margin, against 11.81% with the former generator. doc/well_drive.md estimated 176.90 to 317.67 MHz and 8.05% for band 1 at tt on a copy of the former extraction with the drive's schematic in place of the generator. The first drawing of the drive, whose split set well held the p-well 77 mV higher at tt, gave 184.38 to 337.08 MHz and 14.65% (doc/failures/set-well-finger-split.md). The corners have not been run on this layout. The table below is from the CI run on the first completion, with the former generator:
 
 | Corner | Band 0 (MHz) | Band 3 (MHz) | Chosen band | Chosen band's range (MHz) | Margin (%) |
 |---|---|---|---|---|---|
@@ -226,8 +307,8 @@ The search chooses band 1 with 11.81% margin, against 11.32% on commit aea5c66 a
 | ff_cold | 309.1 to 651.7 | 200.0 to 305.9 | 3 | 200.0 to 305.9 | 4.05 |
 | ff_hot | 332.6 to 654.7 | 210.8 to 310.3 | 3 | 210.8 to 310.3 | 3.29 |
 
-In that run the goal of at least 3% held at every corner. ss_cold, ss_hot and ff_cold are held by the top of their band and ff_hot by the bottom of band 3 (doc/failures/ss-cold-band-coverage.md, doc/failures/ff-hot-tuning-ratio.md). A rise helps the first three. If the bottom of band 3 rises at ff_hot by the 2.8% that it rises at tt, the margin there falls from 3.29% to about 0.5%, under the goal, so the coverage row must be run again at every corner on this layout.
+In that run the goal of at least 3% held at every corner. ss_cold, ss_hot and ff_cold are held by the top of their band and ff_hot by the bottom of band 3 (doc/failures/ss-cold-band-coverage.md, doc/failures/ff-hot-tuning-ratio.md). With the drive, doc/well_drive.md estimates 3.46% at ss_cold and 3.78% at ff_hot on the copy of the former extraction; the drawn follower holds the p-well 14 mV lower at ss_cold, worth about 0.6% at the top of the band, so the coverage row must be run again at every corner on this layout.
 
 ## Sign-off
 
-signoff/tileclock_ring.toml names the layout, the schematics in ip/ and the completed netlist as the ring's extraction. `make pex` runs `signoff extract` with `-D completed=`, which leaves that key empty so that Magic's own netlist comes out. The planted fault tests/faults/band_switch_contact.patch drops the drain contact of the double band switch, and LVS of the ring fails.
+signoff/tileclock_ring.toml names the layout, the schematics in ip/ and the completed netlist as the ring's extraction. `make pex` runs `signoff extract` with `-D completed=`, which leaves that key empty so that Magic's own netlist comes out. The planted fault tests/faults/band_switch_contact.patch drops the drain contact of the double band switch, and LVS of the ring fails. At this version `signoff run signoff/tileclock_ring.toml --only drc,lvs` gives zero DRC errors in KLayout and Magic and an LVS match, `--only pex` and `--only faults` pass, and the coverage row has been run at tt only.

@@ -23,7 +23,7 @@ After power-up the set loop charges the level node at its own nanoamperes. The s
 
 ## Characteristics
 
-All figures below are on the schematic ring (ip/, `--schematic`), since the drawn ring core still holds the former generator. Each comes from `signoff sim signoff/tileclock.toml BENCH --corner CORNER --schematic` with the bench named in the table. The ring runs in band 0 at VC 0.8 V in benches inject and wellbias.
+All figures below are on the schematic ring (ip/, `--schematic`); doc/layout.md (Well drive on the extraction) compares some of them with the drawn ring. Each comes from `signoff sim signoff/tileclock.toml BENCH --corner CORNER --schematic` with the bench named in the table. The ring runs in band 0 at VC 0.8 V in benches inject and wellbias.
 
 | Figure | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The drive adds two isolated p-wells over deep n-well to the ring's own: the set 
 
 ## Limits of this version
 
-- The drawn ring core still holds the former generator, so every row whose bench holds the ring is listed in signoff/pending until the drive is drawn and extracted; the figures above are on the schematic.
+- The figures above are on the schematic. On the drawn and extracted ring the p-well runs 14 mV lower at ss_cold (doc/failures/follower-fingers-pwell-ss-cold.md), and the follower loop's phase margin at ss_cold, with the drawn fold node put into a copy of the drive, is 42.7 deg (doc/failures/drawn-follower-fold-margin.md).
 - At tt the p-well spreads from 0.001 to 0.306 V over the 20 samples, because the level loop's gain there is under one. The n-well decides the forward-bias rows at tt and stays within 2 mV.
 - The p-well rests on VSS at ss_hot and ff_hot, against 22 and 14 mV with the former generator.
 - The parasitic pnp and npn of the forward-biased wells are not in the benches; the figures above are the MOS models' junctions alone.
