@@ -1702,6 +1702,7 @@ draw_clamp
 lassign [draw_follower] strip_bottom strip_top
 draw_chains
 draw_drive_row
+# the left block's spines come with the stages' below
 foreach {x items} $drive_spines {
     if {$x in {0.6 1.4 3.8}} {
         continue
