@@ -20,10 +20,12 @@ The margin rests on the pole of fold, the follower's drain and the shunt's gate,
 
 ## Fix
 
-Partly fixed in the drawing, and open in the design. The first drawing put the fold node's own devices (feed, loop and shunt) at the far end of the drive row, 40 to 80 um from the follower's fold spine, and its fold lines summed to 136.5 fF. They now stand under the follower's fold spine, and VDD runs between the fold and pwd tracks in the channels that have a VDD track, which brings fold to 113.5 fF (113.0 fF with the set well of set-well-finger-split.md). A spare track between fold and pwd lengthened the stubs that cross it and raised fold to 115.8 fF, so it is not used. The rest is the drain wiring of 162 fingers over their own well. To reach 45 deg the fold wiring would have to stay under about 50 fF.
+The first drawing put the fold node's own devices (feed, loop and shunt) at the far end of the drive row, 40 to 80 um from the follower's fold spine, and its fold lines summed to 136.5 fF. They now stand under the follower's fold spine, and VDD runs between the fold and pwd tracks in the channels that have a VDD track, which brings fold to 113.5 fF (113.0 fF with the set well of set-well-finger-split.md). A spare track between fold and pwd lengthened the stubs that cross it and raised fold to 115.8 fF, so it is not used. The rest is the drain wiring of 162 fingers over their own well. By the estimate, 45 deg would need the fold wiring under about 50 fF.
 
-The loop has to be sized with the drawn fold node, for example by a larger drive-node capacitor or a smaller mirror gain, and bench biasloop should hold the drawn capacitance of fold and pwd. Shared drain diffusion between pairs of follower fingers would halve the drain contacts, stubs and junction, but the completion now needs a lone cell of one device for every finger.
+Bench biasloop now opens both loops in the ring's own netlist, so it holds the drawn fold and pwd nodes as extracted, with every junction and wiring line, rather than a copy of the schematic with estimates. On the completed extraction of this drawing it gives 50.6 deg at ss_cold (UGF 66.6 MHz), 67.3 deg at tt and 58.6 deg at ff_cold, and 180 deg at the hot corners, where the p-well rests on VSS. The estimate of the table above put the drawn lines of fold and pwd, summed by net, on a copy of the schematic block with three cells at balance and lumped well junctions; the completed extraction holds the whole ring as drawn, with each line where it lies (pwd carries 469 fF of lines in it, 297 fF of them to VDD, and fold 9.6 fF to the level node). Where the 8 deg between the two come from was not traced further. The row drive_loop_pm holds at every corner on the drawn ring with the drive's sizes unchanged.
 
 ## Runs
+
+The extracted figures: `signoff sim signoff/tileclock.toml biasloop --corner ss_cold` and the same at tt, ss_hot, ff_cold and ff_hot, after `make layout pex` of this drawing.
 
 For each row, a scratch copy of the repository (`git archive HEAD`) in which ip/tileclock_bias.spice carries the drawn ad, as, pd and ps of the four multi-finger devices and capacitors from fold to pwd, from fold to VSS and from pwd to VSS, then `signoff sim signoff/tileclock.toml biasloop --corner ss_cold --schematic` in that copy (tt and ff_cold for the last row as well). The capacitances are the completed netlist's lines from `make layout pex` of each drawing, summed by the net at their other end.
