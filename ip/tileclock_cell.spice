@@ -3,8 +3,8 @@
 * main pair
 * l 0.25 for 50 mV less vth in the ss_cold stack; w 4.9, wide against the loads, sets the speed and
 * pulls the common mode down so that VC 1.4 V reaches accumulation at ff_hot
-xm1 OUTN INP FOOT VPW sky130_fd_pr__nfet_01v8 w=4.9 l=0.25 ad=1.421 as=1.421 pd=10.38 ps=10.38
-xm2 OUTP INN FOOT VPW sky130_fd_pr__nfet_01v8 w=4.9 l=0.25 ad=1.421 as=1.421 pd=10.38 ps=10.38
+xm1 OUTN INP FOOT VPW sky130_fd_pr__nfet_01v8 w=4.9 l=0.25 nf=2 ad=1.421 as=1.421 pd=10.96 ps=10.96
+xm2 OUTP INN FOOT VPW sky130_fd_pr__nfet_01v8 w=4.9 l=0.25 nf=2 ad=1.421 as=1.421 pd=10.96 ps=10.96
 
 * auxiliary pair
 * 0.88 of the diode load: the two-back path lifts the slow corners more than the fast ones;
@@ -14,8 +14,8 @@ xm10 OUTP AUXN VDD VNW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * diode loads
 * two fingers: narrow pfet bin with the lowest |vth|, for ss_cold headroom
-xm6 OUTN OUTN VDD VNW sky130_fd_pr__pfet_01v8 w=1.14 l=0.15 nf=2 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
-xm9 OUTP OUTP VDD VNW sky130_fd_pr__pfet_01v8 w=1.14 l=0.15 nf=2 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+xm6 OUTN OUTN VDD VNW sky130_fd_pr__pfet_01v8 w=1.14 l=0.15 nf=2 ad=0.3306 as=0.3306 pd=3.44 ps=3.44
+xm9 OUTP OUTP VDD VNW sky130_fd_pr__pfet_01v8 w=1.14 l=0.15 nf=2 ad=0.3306 as=0.3306 pd=3.44 ps=3.44
 
 * cross-coupled loads
 * 0.70 of the diode load: a smaller swing tunes further, below 0.5 ss_cold runs in common mode
