@@ -8,7 +8,7 @@ xenablen enb RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * a load-type diode with its body on the well, so the bias follows the loads' threshold over the corners;
 * 600 um at the sink current puts it 0.60 V under VDD at ss_cold, where 1 pC must stay under 0.65 V, and
 * its standing current answers a pulse at once, with no loop to settle
-xclampn VNW VNW VDD VNW sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=174 as=174 pd=1269.6 ps=1269.6
+xclampn VNW VNW VDD VNW sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=120 mult=120 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * n-well sink
 * gate on RING_EN, so there is no bias node to charge at wake; 1.5 / 3.2 gives 35 uA at ss_hot, where
 * 20 uA must move the well by under 30 mV, and 61 uA at ss_cold for the 1 pC pulse
@@ -65,14 +65,16 @@ xreplican repb repb VSS pwset sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=
 * a volt below VSS
 xfeedon feedon enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfeed fold VSS feedon VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-* 69 um in 162 fingers of 0.42 and 0.43 um: 164 times the set follower's width for 150 to 190 times its current
-xfollower fold level pwd pwd sky130_fd_pr__nfet_01v8 w=69 l=0.5 nf=162 ad=20.01 as=20.01 pd=231.96 ps=231.96
+* 69 um in 162 fingers of 0.43 and 0.42 um, each a device of its own as drawn: 164 times the set
+* follower's width for 150 to 190 times its current
+xfollower fold level pwd pwd sky130_fd_pr__nfet_01v8 w=0.43 l=0.5 m=96 mult=96 ad=0.1247 as=0.1247 pd=1.44 ps=1.44
+xfollower2 fold level pwd pwd sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=66 mult=66 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xloop fold fold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ten times the loop device: sinks up to 180 uA at ss_cold, where 1 pC needs 100 uA at once; a gain
 * of 12 left 43 deg of margin there
-xshunt VPW fold VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xshunt VPW fold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * restore at wake: pulls the drive node up from the charge shared with the ring's p-well
-xrestore rsup level pwd pwd sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xrestore rsup level pwd pwd sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrestoreon rsup enb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 32 x 32: the follower loop's dominant pole (51 deg at ss_cold), and the charge that meets a pulse first
 xholdpwd pwd VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -80,7 +82,7 @@ xholdpwd pwd VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * p-well switches
 * The drive node keeps the set well's value through sleep while the ring's p-well sits on VSS, so the
 * follower's gate charge does not change at wake; joining the two moves the drive node by a tenth.
-xjoin pwd RING_EN VPW VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+xjoin pwd RING_EN VPW VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpreset pwd enb pwset VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrestp VPW enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

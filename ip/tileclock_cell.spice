@@ -1,10 +1,10 @@
 .subckt tileclock_cell INP INN AUXP AUXN OUTP OUTN VC FOOT VNW VPW VDD VSS
 
 * main pair
-* l 0.25 for 50 mV less vth in the ss_cold stack; w 4.9, wide against the loads, sets the speed and
+* l 0.25 for 50 mV less vth in the ss_cold stack; 4.9 um in two fingers, wide against the loads, sets the speed and
 * pulls the common mode down so that VC 1.4 V reaches accumulation at ff_hot
-xm1 OUTN INP FOOT VPW sky130_fd_pr__nfet_01v8 w=4.9 l=0.25 nf=2 ad=1.421 as=1.421 pd=10.96 ps=10.96
-xm2 OUTP INN FOOT VPW sky130_fd_pr__nfet_01v8 w=4.9 l=0.25 nf=2 ad=1.421 as=1.421 pd=10.96 ps=10.96
+xm1 OUTN INP FOOT VPW sky130_fd_pr__nfet_01v8 w=2.45 l=0.25 m=2 mult=2 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+xm2 OUTP INN FOOT VPW sky130_fd_pr__nfet_01v8 w=2.45 l=0.25 m=2 mult=2 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
 
 * auxiliary pair
 * 0.88 of the diode load: the two-back path lifts the slow corners more than the fast ones;
@@ -14,8 +14,8 @@ xm10 OUTP AUXN VDD VNW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * diode loads
 * two fingers: narrow pfet bin with the lowest |vth|, for ss_cold headroom
-xm6 OUTN OUTN VDD VNW sky130_fd_pr__pfet_01v8 w=1.14 l=0.15 nf=2 ad=0.3306 as=0.3306 pd=3.44 ps=3.44
-xm9 OUTP OUTP VDD VNW sky130_fd_pr__pfet_01v8 w=1.14 l=0.15 nf=2 ad=0.3306 as=0.3306 pd=3.44 ps=3.44
+xm6 OUTN OUTN VDD VNW sky130_fd_pr__pfet_01v8 w=0.57 l=0.15 m=2 mult=2 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xm9 OUTP OUTP VDD VNW sky130_fd_pr__pfet_01v8 w=0.57 l=0.15 m=2 mult=2 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 
 * cross-coupled loads
 * 0.70 of the diode load: a smaller swing tunes further, below 0.5 ss_cold runs in common mode

@@ -16,8 +16,8 @@ xband3 S3P S3N BAND0 BAND1 VDD VSS tileclock_band
 xbias vnw vpw RING_EN VDD VSS tileclock_bias
 
 * footer
-* w 15: under 80 mV drop at ff_hot, and the core leaks about 10 nA in sleep at ff_hot
-xfooter FOOT RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=6 ad=4.35 as=4.35 pd=33.48 ps=33.48
+* 15 um in six fingers: under 80 mV drop at ff_hot, and the core leaks about 10 nA in sleep at ff_hot
+xfooter FOOT RING_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=6 mult=6 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * start kick
 * about 9 fF: the enable edge kicks s1p, so every wake starts from the same imbalance

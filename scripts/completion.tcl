@@ -108,7 +108,7 @@ proc completion::read_device {line words} {
     set nets [lrange $words 1 $count-2]
     if {[mos $model]} {
         set needed {ad as pd ps w l}
-        set allowed {ad as pd ps w l nf}
+        set allowed {ad as pd ps w l nf m mult}
         set terminals 4
     } elseif {[mim $model]} {
         set needed {w l}
@@ -703,4 +703,45 @@ proc completion::node_table {magic completed nodes kit} {
         lappend rows [list $node [capacitor_ff $magic $node] $lines $junctions [expr {$lines + $junctions}]]
     }
     return $rows
+}
+
+# Parallel fingers of one device (the same model, size and junctions, gate and
+# body, and the same two source and drain nets) become one line with m and
+# mult. ngspice multiplies the finger by m, and the kit's model divides its
+# mismatch by the square root of mult, as for that many fingers of their own;
+# a wide device with nf would be binned by its whole width instead.
+proc completion::merge_fingers {netlist} {
+    set items {}
+    set index {}
+    set count {}
+    foreach item [dict get $netlist items] {
+        lassign $item kind element nets model parameters
+        if {$kind ne "device" || ![mos $model] || [dict exists $parameters m] || [dict exists $parameters mult]
+            || ([dict exists $parameters nf] && [dict get $parameters nf] != 1)} {
+            lappend items $item
+            continue
+        }
+        lassign [lmap net $nets {string tolower $net}] drain gate source body
+        set sides [lsort [list [list $drain {*}[lmap name {ad pd} {format %.6g [dict get $parameters $name]}]] \
+            [list $source {*}[lmap name {as ps} {format %.6g [dict get $parameters $name]}]]]]
+        set key [list $model [format %.6g [dict get $parameters w]] [format %.6g [dict get $parameters l]] $gate $body {*}$sides]
+        if {[dict exists $index $key]} {
+            dict incr count $key
+            continue
+        }
+        dict set index $key [llength $items]
+        dict set count $key 1
+        lappend items $item
+    }
+    dict for {key at} $index {
+        set fingers [dict get $count $key]
+        if {$fingers > 1} {
+            lassign [lindex $items $at] kind element nets model parameters
+            dict set parameters m $fingers
+            dict set parameters mult $fingers
+            lset items $at [list $kind $element $nets $model $parameters]
+        }
+    }
+    dict set netlist items $items
+    return $netlist
 }

@@ -1,5 +1,5 @@
-# Fingers of one schematic device are summed, and dummies (every terminal on
-# one net) are listed. Widths, areas and capacitor sizes must agree. Perimeters
+# Fingers of one schematic device are summed (a device given with m takes the
+# fingers of its own width), and dummies (every terminal on one net) are listed. Widths, areas and capacitor sizes must agree. Perimeters
 # are printed only, because each extra finger adds its own diffusion ends.
 if {$argc != 1} {
     puts stderr "usage: tclsh scripts/ring_compare.tcl COMPLETED_NETLIST"
@@ -89,6 +89,12 @@ proc parameter {parameters key} {
     return [expr {[dict exists $parameters $key] ? [dict get $parameters $key] : 0}]
 }
 
+# a size or a junction of all the fingers that one line stands for
+proc total {parameters key} {
+    set fingers [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+    return [expr {$fingers * [parameter $parameters $key]}]
+}
+
 proc differs {a b} {
     return [expr {abs($a - $b) > 0.005 * max(abs($a), abs($b)) + 1e-4}]
 }
@@ -106,7 +112,8 @@ foreach device $schematic {
                 ? $others eq $nets
                 : [lindex $others 1] eq [lindex $nets 1] && [lindex $others 3] eq [lindex $nets 3]
                   && [lsort [lrange $others 0 2]] eq [lsort [lrange $nets 0 2]]
-                  && ![differs [parameter $values l] [parameter $parameters l]]}]} {
+                  && ![differs [parameter $values l] [parameter $parameters l]]
+                  && (![dict exists $parameters m] || ![differs [parameter $values w] [parameter $parameters w]])}]} {
             lappend fingers $finger
             lappend used $index
         }
@@ -129,24 +136,26 @@ foreach device $schematic {
     }
     # diffusion by net: the schematic's drain and source against the fingers'
     set width 0.0
+    set count 0
     array unset area
     array unset perimeter
     foreach {net a p} [list [lindex $nets 0] ad pd [lindex $nets 2] as ps] {
         set area(s,$net) [expr {[info exists area(s,$net)] ? $area(s,$net) : 0.0}]
-        set area(s,$net) [expr {$area(s,$net) + [parameter $parameters $a]}]
-        set perimeter(s,$net) [expr {([info exists perimeter(s,$net)] ? $perimeter(s,$net) : 0.0) + [parameter $parameters $p]}]
+        set area(s,$net) [expr {$area(s,$net) + [total $parameters $a]}]
+        set perimeter(s,$net) [expr {([info exists perimeter(s,$net)] ? $perimeter(s,$net) : 0.0) + [total $parameters $p]}]
         set area(l,$net) 0.0
         set perimeter(l,$net) 0.0
     }
     foreach finger $fingers {
         lassign $finger - - others values
-        set width [expr {$width + [parameter $values w]}]
+        set width [expr {$width + [total $values w]}]
+        incr count [expr {[dict exists $values m] ? [dict get $values m] : 1}]
         foreach {net a p} [list [lindex $others 0] ad pd [lindex $others 2] as ps] {
-            set area(l,$net) [expr {$area(l,$net) + [parameter $values $a]}]
-            set perimeter(l,$net) [expr {$perimeter(l,$net) + [parameter $values $p]}]
+            set area(l,$net) [expr {$area(l,$net) + [total $values $a]}]
+            set perimeter(l,$net) [expr {$perimeter(l,$net) + [total $values $p]}]
         }
     }
-    set verdict [expr {[differs $width [parameter $parameters w]] ? "WIDTH DIFFERS" : "same width and areas"}]
+    set verdict [expr {[differs $width [total $parameters w]] ? "WIDTH DIFFERS" : "same width and areas"}]
     set text ""
     foreach net [lsort -unique [list [lindex $nets 0] [lindex $nets 2]]] {
         append text [format " %s %.4g/%.4g um2 %.4g/%.4g um;" $net $area(s,$net) $area(l,$net) $perimeter(s,$net) $perimeter(l,$net)]
@@ -157,7 +166,7 @@ foreach device $schematic {
     if {$verdict ne "same width and areas"} {
         set status 1
     }
-    lappend rows [format "%-22s %d x w %.4g/%.4g:%s %s" $path [llength $fingers] [parameter $parameters w] $width $text $verdict]
+    lappend rows [format "%-22s %d x w %.4g/%.4g:%s %s" $path $count [total $parameters w] $width $text $verdict]
 }
 
 set index 0

@@ -252,4 +252,43 @@ test junction-no-bias {a net without a known bias fails} -body {
         [dict create $nfet $nfet_tt]}
 } -match glob -result {completion: no tt bias is known for the net a *}
 
+
+# fingers as merge_fingers leaves them: element, m and the nets
+proc merged {lines} {
+    set result {}
+    foreach item [lsearch -all -inline -index 0 [dict get [completion::merge_fingers [netlist $lines]] items] device] {
+        lassign $item - element nets - parameters
+        lappend result $element [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}] \
+            [expr {[dict exists $parameters mult] ? [dict get $parameters mult] : 1}] $nets
+    }
+    return $result
+}
+
+set finger "$nfet ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15"
+
+test merge-fingers {parallel fingers become one line with m and mult} -body {
+    merged [list "X0 a b c VSS $finger" "X1 a b c VSS $finger" "X2 a b c VSS $finger"]
+} -result {X0 3 3 {a b c VSS}}
+
+test merge-flipped {a finger with drain and source the other way is the same finger} -body {
+    merged [list "X0 a b c VSS $finger" "X1 c b a VSS $finger"]
+} -result {X0 2 2 {a b c VSS}}
+
+test merge-unequal-junctions {fingers with unequal junctions on the same nets merge, in either order} -body {
+    set one "$pfet ad=0.5 pd=4.5 as=0.7 ps=4.7 w=2 l=0.15"
+    set two "$pfet ad=0.7 pd=4.7 as=0.5 ps=4.5 w=2 l=0.15"
+    list [merged [list "X0 a b c VDD $one" "X1 c b a VDD $two"]] [merged [list "X1 c b a VDD $two" "X0 a b c VDD $one"]]
+} -result {{X0 2 2 {a b c VDD}} {X1 2 2 {c b a VDD}}}
+
+test merge-junction-swapped {a finger whose larger junction is on the other net stays apart} -body {
+    set one "$pfet ad=0.5 pd=4.5 as=0.7 ps=4.7 w=2 l=0.15"
+    set two "$pfet ad=0.7 pd=4.7 as=0.5 ps=4.5 w=2 l=0.15"
+    merged [list "X0 a b c VDD $one" "X1 a b c VDD $two"]
+} -result {X0 1 1 {a b c VDD} X1 1 1 {a b c VDD}}
+
+test merge-apart {another width, gate, body or net pair stays apart} -body {
+    merged [list "X0 a b c VSS $finger" "X1 a b c VSS [string map {w=1 w=1.5} $finger]" \
+        "X2 a d c VSS $finger" "X3 a b c VDD $finger" "X4 a b d VSS $finger"]
+} -result {X0 1 1 {a b c VSS} X1 1 1 {a b c VSS} X2 1 1 {a d c VSS} X3 1 1 {a b c VDD} X4 1 1 {a b d VSS}}
+
 cleanupTests
