@@ -1,9 +1,9 @@
 .subckt tileclock_band OUTP OUTN BAND0 BAND1 VDD VSS
 
 * unit capacitors
-* 5.85: about 72 fF, band 3 holds 218 to 294 MHz at ff_hot and ff_cold
-xcup OUTP BOTUP sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
-xcun OUTN BOTUN sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+* 6.1: about 78 fF, band 3 holds 218 to 294 MHz at ff_hot and ff_cold with about 4% at each end
+xcup OUTP BOTUP sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
+xcun OUTN BOTUN sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
 * 1.5: ron far below 1/(omega c_u), small drain junction left on an off plate
 xsup BOTUP BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsun BOTUN BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -14,9 +14,9 @@ xhup BOTUP BAND0 OUTP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218
 xhun BOTUN BAND0 OUTN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * double capacitors
-* 8.27: twice the unit area
-xcdp OUTP BOTDP sky130_fd_pr__cap_mim_m3_1 w=8.27 l=8.27
-xcdn OUTN BOTDN sky130_fd_pr__cap_mim_m3_1 w=8.27 l=8.27
+* 8.63: twice the unit area
+xcdp OUTP BOTDP sky130_fd_pr__cap_mim_m3_1 w=8.63 l=8.63
+xcdn OUTN BOTDN sky130_fd_pr__cap_mim_m3_1 w=8.63 l=8.63
 * 3: twice the unit switch
 xsdp BOTDP BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsdn BOTDN BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -40,8 +40,8 @@ array set device {
 
 # mim capacitors in um: w, l
 array set capacitor {
-    unit       {5.85 5.85}
-    double     {8.27 8.27}
+    unit       {6.1 6.1}
+    double     {8.63 8.63}
     kick       {2 2}
     hold_level {24 24}
     hold_drive {32 32}
