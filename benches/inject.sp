@@ -53,7 +53,7 @@ foreach run 1 2
   end
   reset
   save vdd s3p s3n xring.vnw xring.vpw
-  tran 10p 1420n 0 10p
+  tran 25p 1420n 0 25p
   let nw_bias = v(vdd) - v(xring.vnw)
   let pw_bias = v(xring.vpw)
   let differential = v(s3p) - v(s3n)

@@ -74,7 +74,7 @@ alterparam noise_sigma = $&sigma
 reset
 
 save vdd s3p s3n xring.vnw xring.vpw
-tran 10p 300n 0 10p
+tran 10p 150n 0 10p
 * the released ring's wells through the ramp
 let nw_ramp = v(vdd) - v(xring.vnw)
 meas tran nw_ramp_peak max nw_ramp
@@ -85,7 +85,7 @@ let vd = v(s3p) - v(s3n)
 let vdd_final = v(vdd)[length(v(vdd)) - 1]
 let vdd_level = 0.9 * vdd_final
 meas tran vdd_good when v(vdd)=vdd_level rise=1
-meas tran swing max vd from=270n to=300n
+meas tran swing max vd from=120n to=150n
 
 * a ring that never reaches a real swing reports the whole record, which fails the row
 if swing > 0.4
@@ -93,14 +93,14 @@ if swing > 0.4
   meas tran full_swing when vd=full rise=1
   let start_ns = 1e9 * (full_swing - vdd_good)
 else
-  echo "no differential swing above 0.4 V by 300 ns: start_ns is the record length after VDD is good"
-  let start_ns = 1e9 * (300e-9 - vdd_good)
+  echo "no differential swing above 0.4 V by 150 ns: start_ns is the record length after VDD is good"
+  let start_ns = 1e9 * (150e-9 - vdd_good)
 end
 echo "start_ns = $&start_ns"
 let vnw_bias_start = vdd_final - v(xring.vnw)[length(v(xring.vnw)) - 1]
 let vpw_bias_start = v(xring.vpw)[length(v(xring.vpw)) - 1]
-echo "vnw_bias_300ns_v = $&vnw_bias_start"
-echo "vpw_bias_300ns_v = $&vpw_bias_start"
+echo "vnw_bias_150ns_v = $&vnw_bias_start"
+echo "vpw_bias_150ns_v = $&vpw_bias_start"
 * the analysis time of each run, for the CPU table of make check
 rusage time
 destroy all

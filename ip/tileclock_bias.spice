@@ -85,4 +85,10 @@ xholdpwd pwd VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xjoin pwd RING_EN VPW VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpreset pwd enb pwset VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrestp VPW enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* p-well hold
+* A fast supply ramp lifts the p-well through its junction to the deep n-well before the enable
+* inverter has the supply to turn xrestp on (VDD near 1.2 V at ss_cold); 12 x 12 keeps it under
+* 0.35 V there, where it reached 0.72 V without, and adds a tenth to the drive node when joined.
+xholdpw VPW VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends
