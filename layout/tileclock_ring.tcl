@@ -45,6 +45,7 @@ array set capacitor {
     kick       {2 2}
     hold_level {24 24}
     hold_drive {32 32}
+    hold_pwell {12 12}
 }
 
 # well drive
@@ -1740,6 +1741,25 @@ set strip [dict get $placed strip]
 rect m4 [expr {$strip - 0.15}] [expr {$track(gap,vss) + $pitch}] [expr {$strip + 0.15}] [expr {$clamp_bottom + $height / 2.0}]
 stack $strip $track(gap,vss) 1
 note gap vss all $strip
+
+# The p-well's capacitor lies below bank 3's switches and left of the VPW
+# spine, keeping 1.2 um from it, and may reach into the margins of channel E
+# and of the drive row's S/D channel. Its top plate runs right in metal 4 to
+# the spine, and its bottom plate meets the VSS track of channel E by a via2
+# under its strip.
+lassign [cap_size hold_pwell] width height
+set switches_bottom [expr {$track(E,vss) + $pitch / 2.0 + 0.4}]
+if {$height > $switches_bottom - $ms_top + 0.8} {
+    error "no room for the p-well's capacitor between $ms_top and $switches_bottom um"
+}
+set placed [capacitor hold_pwell [expr {$x_vpw - 0.165 - 1.2 - $width}] [expr {($ms_top + $switches_bottom - $height) / 2.0}] 1]
+lassign [dict get $placed mim] mx0 my0 mx1 my1
+set y [expr {($my0 + $my1) / 2.0}]
+rect m4 [expr {$mx1 - 1.0}] [expr {$y - 0.15}] [expr {$x_vpw + 0.15}] [expr {$y + 0.15}]
+via 3 $x_vpw $y
+set strip [dict get $placed strip]
+via 2 $strip $track(E,vss)
+note E vss all $strip
 
 # wells
 
