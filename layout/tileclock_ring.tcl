@@ -1742,11 +1742,11 @@ rect m4 [expr {$strip - 0.15}] [expr {$track(gap,vss) + $pitch}] [expr {$strip +
 stack $strip $track(gap,vss) 1
 note gap vss all $strip
 
-# The p-well's capacitor lies below bank 3's switches and left of the VPW
-# spine, keeping 1.2 um from it, and may reach into the margins of channel E
-# and of the drive row's S/D channel. Its top plate runs right in metal 4 to
-# the spine, and its bottom plate meets the VSS track of channel E by a via2
-# under its strip.
+# The p-well's capacitor lies over channel E, left of the VPW spine and 1.2
+# um from it, centred between the drive row's S/D channel and bank 3's
+# switches, and may reach 0.4 um into either. Its top plate runs right in
+# metal 4 to the spine, and its bottom plate meets the VSS track of channel E
+# by a via2 under its strip.
 lassign [cap_size hold_pwell] width height
 set switches_bottom [expr {$track(E,vss) + $pitch / 2.0 + 0.4}]
 if {$height > $switches_bottom - $ms_top + 0.8} {
