@@ -68,7 +68,7 @@ The open items, with their reasons, are in signoff/pending: the two missed stret
 
 ## Layout
 
-The ring core, 123.8 by 97.0 um, is drawn by layout/tileclock_ring.tcl (Magic with the kit's device generators); doc/layout.md describes its floorplan, matching, wells, guard rings and extraction.
+The ring core, 125.3 by 97.0 um, is drawn by layout/tileclock_ring.tcl (Magic with the kit's device generators); doc/layout.md describes its floorplan, matching, wells, guard rings and extraction.
 
 ![ring core layout](doc/plots/ring_layout.png)
 

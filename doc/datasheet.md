@@ -198,7 +198,7 @@ The D2S (tileclock_d2s) is an nfet_01v8 pair with a PMOS mirror load and a self-
 
 The sequencer (rtl/tileclock_seq.sv) holds a two-stage synchroniser, a 4-bit counter, the gate-enable and READY registers, a dlxtp latch that passes the gate enable to the dlclkp clock gate only while clk_int is high, and a dlxtn copy of the clock gate's latch, which holds ring_en high while a committed pulse is still to come. The three kit cells are instantiated by name and keep their cells through the flow.
 
-The ring core is drawn (doc/layout.md): 123.8 by 97.0 um, with interdigitated main and load pairs between dummies, auxiliary wires of equal length, the main pairs' p-well over deep n-well and the well drive on the right and along the bottom. The loads' n-well VNW, which holds the drive's n-well clamp as well, lies inside a p-tap ring to VSS and an n-well ring to VDD, and each of the two deep n-wells inside the kit's n-well ring, tied to VDD on every side. Power switches and their drivers, ESD structures and any other junction that can be forward-biased into the substrate must be placed at least 50 um from the block's outline (doc/layout.md, Guard rings).
+The ring core is drawn (doc/layout.md): 125.3 by 97.0 um, with interdigitated main and load pairs between dummies, auxiliary wires of equal length, the main pairs' p-well over deep n-well and the well drive on the right and along the bottom. The loads' n-well VNW, which holds the drive's n-well clamp as well, lies inside a p-tap ring to VSS and an n-well ring to VDD, and each of the two deep n-wells inside the kit's n-well ring, tied to VDD on every side. Power switches and their drivers, ESD structures and any other junction that can be forward-biased into the substrate must be placed at least 50 um from the block's outline (doc/layout.md, Guard rings).
 
 ## Limits of this version
 

@@ -1,6 +1,6 @@
 # Ring core layout
 
-The ring core tileclock_ring is drawn by layout/tileclock_ring.tcl, a Magic script that places the kit's device generators (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1) and draws the wiring by hand. Every size comes from the tables at the top of the script, so a change of size in ip/ is one line there, and LVS against ip/ catches any drift. `make layout` writes build/layout/tileclock_ring.gds and the well table beside it, and `make pex` writes the completed netlist build/pex/tileclock_ring.spice that signoff simulates. The block is 123.8 by 97.0 um (12 004 um2, tileclock_ring.area_um2 of `signoff run signoff/tileclock_ring.toml --only drc,lvs`).
+The ring core tileclock_ring is drawn by layout/tileclock_ring.tcl, a Magic script that places the kit's device generators (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1) and draws the wiring by hand. Every size comes from the tables at the top of the script, so a change of size in ip/ is one line there, and LVS against ip/ catches any drift. `make layout` writes build/layout/tileclock_ring.gds and the well table beside it, and `make pex` writes the completed netlist build/pex/tileclock_ring.spice that signoff simulates. The block is 125.3 by 97.0 um (12 149 um2, tileclock_ring.area_um2 of `signoff run signoff/tileclock_ring.toml --only drc,lvs`).
 
 ![ring layout](plots/ring_layout.png)
 
@@ -8,7 +8,7 @@ The plot is drawn from the GDS by scripts/layout_png.py (`make layout_png`).
 
 ## Floorplan
 
-The three cells stand in the middle of the block at a pitch of 13.6 um, and their band banks sit below them at a pitch of 22.4 um, the width that two double capacitors and two pairs of holders need side by side. The cells stand 4 um left of the centre of bank 2, so bank 1 lies 4.8 um left of cell 1 and bank 3 12.8 um right of cell 3 (Stage node capacitance gives the reason). The footer and the spines of the supplies, the band pins and RING_EN are in a 14 um block on the left, and the start kick lies above bank 1. The well drive (tileclock_bias) takes the right of the block and a row along the bottom (Well drive). From the top, a stage holds:
+The three cells stand in the middle of the block at a pitch of 13.6 um, and their band banks sit below them at a pitch of 23.0 um, the width that two double capacitors and two pairs of holders need side by side. The cells stand 4 um left of the centre of bank 2, so bank 1 lies 5.4 um left of cell 1 and bank 3 13.4 um right of cell 3 (Stage node capacitance gives the reason). The footer and the spines of the supplies, the band pins and RING_EN are in a 14 um block on the left, and the start kick lies above bank 1. The well drive (tileclock_bias) takes the right of the block and a row along the bottom, and its p-well capacitor lies below bank 3 (Well drive). From the top, a stage holds:
 
 | Row | Contents | Well |
 |---|---|---|
@@ -30,9 +30,9 @@ The jogs have two levels, 1.45 and 2.45 um above the capacitor cells. The lower 
 
 | Stage | outn (um) | outp (um) |
 |---|---|---|
-| 1 | 0 | 8.2 |
-| 2 | 1.95 | 3.0 |
-| 3 | 10.75 | 11.8 |
+| 1 | 0 | 8.8 |
+| 2 | 1.7 | 3.0 |
+| 3 | 11.1 | 12.4 |
 
 The start kick sits at the end of the s1p jog, where the jog's metal 4 meets its bottom plate strip, and its top plate rises in metal 4 to the ring_en track of channel B2, left of the cell rows. So no stage-node track is drawn longer to reach it.
 
@@ -50,10 +50,11 @@ The drive's parts stand where their wells allow, with its own channels and spine
 | drive node's capacitor xholdpwd, 32 by 32 um | over the clamp, its top plate taken down in metal 4 to the pwd spine and its bottom plate to a VSS track below the clamp's guard rings | |
 | follower xfollower, restore xrestore, set well | the drive's deep n-well, 6.7 um below the clamp's n-well (its ring, then 4.5 um, nwell.7): eight rows in channels d0 to d8, spines of level, pwd, fold and VDD on its left and of VSS, pwset, repb and rsup on its right | 38.3 by 31.0 of deep n-well |
 | level's capacitor xholdlevel, 24 by 24 um | over the follower's rows, between its spines, its plates taken sideways in metal 4 to the level and VSS spines | |
+| p-well's capacitor xholdpw, 12 by 12 um | below the switches of bank 3 and left of the VPW spine, its bottom plate 1.2 um from the spine, its top plate taken right in metal 4 to the spine and its bottom plate down by a via2 to the VSS track of channel E | |
 | drive row | along the bottom of the block, under the band banks and the deep n-well: the enable inverter and the switches in n-well on VDD, the n-channel switches, sink and join, the level clamp, the reference diode, the set sink, the sense device and the preset on the substrate, then the feed pair and the loop and shunt devices under the follower's fold spine, and the replica load in an n-well of its own straight below the set well | 102 long |
 | pull-up chains xsource1 to 5 and xreference1 to 5 | two columns of five between the drive row and channel E of the band banks, the second mirrored, so that both send their gates and supplies to the spines between them | 22.6 wide each |
 
-A mim capacitor needs no spacing to a well or a device, so both capacitors lie over devices whose wiring stays in metal 1 and 2, with every spine of metal 3 at least 1.2 um from their bottom plates. Their bottom plates are on VSS and screen the wiring below them. The fold node, the follower's drain and the shunt's gate, sets the second pole of the p-well follower, so its devices stand under the fold spine, and VDD runs between the fold and pwd tracks in the channels that have a VDD track (Well drive on the extraction).
+A mim capacitor needs no spacing to a well or a device, so the drive's capacitors lie over devices and channels whose wiring stays in metal 1 and 2, with every spine of metal 3 at least 1.2 um from their bottom plates. Their bottom plates are on VSS and screen the wiring below them. The p-well's capacitor fills the height between the drive row's S/D channel and the switches of bank 3, overlapping each by 0.18 um, and covers the tracks of channel E and the switches' gate stubs, which carry only the static band pins and VSS. The script stops with an error if a change of the pull-up chains or the switches leaves it less room. No stage-node wire runs under it. The fold node, the follower's drain and the shunt's gate, sets the second pole of the p-well follower, so its devices stand under the fold spine, and VDD runs between the fold and pwd tracks in the channels that have a VDD track (Well drive on the extraction).
 
 The drive's channels are planned before they are drawn. Every stub and spine that will reach a channel is listed with its net and x, and nets whose pieces do not come near each other share a track. In d1 the set well's gates take the lower track, so that their stubs do not pass the level track that the second row's gate stubs come down to.
 
@@ -143,14 +144,14 @@ Figures from `make pex` at this version:
 
 | Net | Class | Magic's lump (um2, um) | Placed on | Taps in it (um2, um) | Magic's total on the net (um2, um) | Completed (um2, um) |
 |---|---|---|---|---|---|---|
-| VSS | p-channel | 137.28, 740.4 | source of the s1p varactor | 111.39, 554.8 | 150.23, 833.1 | 25.89, 185.5 on 12 terminals |
-| VSS | n-channel | 22.45, 180.9 | source of the D2S input copy on s1n | 0, 0 | 43.73, 351.5 | 22.45, 180.9 on 45 terminals |
+| VSS | p-channel | 137.77, 742.8 | source of the s2p varactor | 111.88, 557.2 | 150.72, 835.5 | 25.89, 185.5 on 12 terminals |
+| VSS | n-channel | 22.45, 180.9 | source of the D2S input copy on s2n | 0, 0 | 43.73, 351.5 | 22.45, 180.9 on 45 terminals |
 | vpw | n-channel | 17.81, 141.9 | a main-pair dummy | 0, 0 | 31.35, 251.0 | 17.81, 141.9 on 33 terminals |
 | vnw | p-channel | 176.56, 1294.8 | a load dummy | 0, 0 | 352.14, 2579.3 | 176.56, 1294.8 on 133 terminals |
 | pwd | n-channel | 31.00, 336.2 | a follower dummy | 0, 0 | 59.76, 646.4 | 31.00, 336.2 on 211 terminals |
 | pwset | n-channel | 1.71, 15.8 | a set well dummy | 0, 0 | 3.17, 28.8 | 1.71, 15.8 on 7 terminals |
 
-Only the first lump loads a circuit node. The varactor's body is its stage node, so the lump, which holds the diffusion of the p-tap ring around VNW as well, would put all of its junction on s1p (doc/failures/extraction-junction-lumping.md, doc/failures/guard-ring-varactor-lump.md). Which varactor Magic picks changes from one drawing to the next. The others sit on devices whose terminals are all on the net of the lump, or on VSS in the substrate, where the junction is shorted. Magic writes the lump on vnw, which holds the drains of the 120 clamp fingers, with a scale suffix (ps=1.29482k), which the completion reads (doc/failures/completion-scale-suffix.md).
+Only the first lump loads a circuit node. The varactor's body is its stage node, so the lump, which holds the diffusion of the p-tap ring around VNW as well, would put all of its junction on that node, s2p at this version (doc/failures/extraction-junction-lumping.md, doc/failures/guard-ring-varactor-lump.md). Which varactor Magic picks changes from one drawing to the next. The others sit on devices whose terminals are all on the net of the lump, or on VSS in the substrate, where the junction is shorted. Magic writes the lump on vnw, which holds the drains of the 120 clamp fingers, with a scale suffix (ps=1.29482k), which the completion reads (doc/failures/completion-scale-suffix.md).
 
 ### Mim plate terms
 
@@ -158,13 +159,14 @@ Magic adds between the two plates of every cap_mim_m3_1 a capacitance that the k
 
 | Capacitor | Size (um) | Lone cell's term (fF) | Magic's line (fF) | Left (fF) |
 |---|---|---|---|---|
-| band unit, each stage node to its plate | 5.85 | 3.49 | 3.76 to 3.83 | 0.27 to 0.35 |
-| band double, each stage node to its plate | 8.27 | 6.63 | 7.08 to 7.29 | 0.45 to 0.66 |
+| band unit, each stage node to its plate | 6.1 | 3.77 | 4.04 to 4.11 | 0.27 to 0.35 |
+| band double, each stage node to its plate | 8.63 | 7.19 | 7.64 to 7.84 | 0.45 to 0.66 |
 | start kick, RING_EN to s1p | 2 | 0.51 | 0.63 | 0.13 |
 | level, level to VSS | 24 | 51.08 | 76.80 | 25.72 |
-| drive node, pwd to VSS | 32 | 89.64 | 113.16 | 23.52 |
+| drive node, pwd to VSS | 32 | 89.64 | 113.21 | 23.57 |
+| p-well, vpw to VSS | 12 | 13.41 | 32.13 | 18.72 |
 
-On a band capacitor Magic's placed line is 7 to 10% over the lone cell's term. The rest, 0.27 to 0.66 fF, is taken as coupling of the node's other wiring to the bottom plate (the stage spine runs on in metal 4 across both capacitors), and it stays. The lines of the drive's two capacitors also hold the wiring of their nets below the bottom plates.
+On a band capacitor Magic's placed line is 6 to 9% over the lone cell's term. The rest, 0.27 to 0.66 fF, is taken as coupling of the node's other wiring to the bottom plate (the stage spine runs on in metal 4 across both capacitors), and it stays. The lines of the drive's three capacitors also hold the other wiring between their nets. On the p-well's capacitor that is 17.40 fF of vpw's wiring, which the drawing without the capacitor carries as well, and 1.32 fF that its metal 4 and bottom plate add (`make layout pex` on the drawing without it, with xholdpw taken out of a copy of ip/tileclock_bias.spice).
 
 ### Well junctions
 
@@ -177,27 +179,25 @@ Figures from `make pex` at this version:
 | Junction | Area (um2) | Edge (um) | Kit at bias (fF) | Magic (fF) | Added (fF) |
 |---|---|---|---|---|---|
 | varactor well to substrate, each stage node | 43.6 | 27.5 | 15.35 | 5.23 | 10.11 |
-| vnw (loads and clamp) to substrate | 1104.9 | 252.0 | 165.36 | 132.59 | 32.78 |
+| vnw (loads and clamp) to substrate | 1106.0 | 253.2 | 165.93 | 132.72 | 33.22 |
 | vpw to deep n-well (VDD) | 144.4 | 80.8 | 57.20 | 17.33 | 39.88 |
 | main pairs' deep n-well to substrate | 231.9 | 92.3 | 64.95 | 27.83 | 37.12 |
 | pwd to the drive's deep n-well (VDD) | 953.5 | 146.9 | 273.95 | 114.42 | 159.52 |
 | pwset to the drive's deep n-well (VDD) | 70.8 | 33.9 | 26.49 | 8.49 | 18.00 |
 | drive's deep n-well to substrate | 1184.6 | 141.6 | 131.30 | 142.15 | 0 |
 | replica load's n-well (repa) to substrate | 4.5 | 8.7 | 4.02 | 0.54 | 3.48 |
-| holders' n-well to substrate | 80.2 | 132.8 | 57.80 | 9.62 | 48.18 |
+| holders' n-well to substrate | 81.6 | 135.2 | 58.85 | 9.80 | 49.05 |
 | each chain's n-well to substrate | 184.2 | 61.4 | 33.67 | 22.11 | 11.56 |
 | the drive row's two switch n-wells to substrate | 12.8 and 13.2 | 14.8 | 6.61 and 6.64 | 1.54 and 1.59 | 5.07 and 5.06 |
-| guard ring around VNW to substrate | 240.8 | 535.0 | 228.98 | 28.89 | 200.09 |
+| guard ring around VNW to substrate | 241.8 | 537.4 | 230.00 | 29.02 | 200.98 |
 
 Magic already holds more than the kit gives the drive's deep n-well at 1.8 V, so nothing is added there.
 
 ### Against the schematic
 
-`tclsh scripts/ring_compare.tcl build/pex/tileclock_ring.spice` sums the fingers of each device of ip/tileclock_ring.spice and its children in the completed netlist and compares them. Every schematic device is there with its width, and every mim capacitor has the schematic's size. The 32 dummies (six main-pair, six load, 18 follower and two set well fingers, every terminal on vpw, vnw, pwd or pwset) are the only devices that the schematic lacks. Perimeters agree on the devices of one finger. A device drawn as several fingers has 0.58 um more perimeter on each net for each finger after the first, because every finger has its own diffusion ends: the main pairs (10.96 against 10.38 um), the diode loads (3.44 against 2.86 um) and the footer (33.48 against 30.58 um).
+`tclsh scripts/ring_compare.tcl build/pex/tileclock_ring.spice` sums the fingers of each device of ip/tileclock_ring.spice and its children in the completed netlist and compares them. Every schematic device is there with its width and its source and drain areas and perimeters, and every mim capacitor, xholdpw among them, has the schematic's size. The 32 dummies (six main-pair, six load, 18 follower and two set well fingers, every terminal on vpw, vnw, pwd or pwset) are the only devices that the schematic lacks, and the completion merges them into one line for each well. The script exits with 0 at this version.
 
-The script exits with 1 at this version, because five of the drive's devices (xclampn, xfollower, xshunt, xjoin and xrestore) carry about twice the schematic's diffusion area on the nets between their fingers. The schematic gives them nf and the areas of shared diffusion, while each finger here has its own (doc/failures/drive-finger-diffusion.md). The completed netlist keeps the drawn values.
-
-`signoff run signoff/tileclock_ring.toml --only lvs,pex` passes on this netlist (108 devices and 8 ports match), which holds 2334.9 fF of capacitor lines (tileclock_ring.wiring_fF).
+`signoff run signoff/tileclock_ring.toml --only lvs,pex` passes on this netlist (110 devices and 8 ports match), which holds 2346.9 fF of capacitor lines (tileclock_ring.wiring_fF).
 
 ## Stage node capacitance
 
@@ -205,55 +205,55 @@ The script exits with 1 at this version, because five of the drive's devices (xc
 
 | Node | Magic (fF) | Completed (fF) | Junctions (fF) | Total (fF) |
 |---|---|---|---|---|
-| s1p | 41.18 | 40.66 | 10.29 | 50.95 |
-| s1n | 40.15 | 40.14 | 10.29 | 50.43 |
-| s2p | 40.04 | 40.03 | 10.29 | 50.33 |
-| s2n | 39.96 | 39.95 | 10.29 | 50.24 |
-| s3p | 39.89 | 39.88 | 10.29 | 50.17 |
-| s3n | 39.90 | 39.89 | 10.29 | 50.18 |
-| VC | 21.02 | 21.02 | 0 | 21.02 |
-| vnw | 431.40 | 464.18 | 448.63 | 912.81 |
-| vpw | 83.63 | 123.51 | 55.60 | 179.11 |
+| s1p | 42.10 | 40.75 | 10.29 | 51.04 |
+| s1n | 41.03 | 40.19 | 10.29 | 50.48 |
+| s2p | 40.93 | 40.09 | 10.29 | 50.38 |
+| s2n | 40.84 | 40.00 | 10.29 | 50.29 |
+| s3p | 40.84 | 40.00 | 10.29 | 50.29 |
+| s3n | 40.83 | 39.99 | 10.29 | 50.28 |
+| VC | 21.10 | 21.10 | 0 | 21.10 |
+| vnw | 432.16 | 465.38 | 448.63 | 914.01 |
+| vpw | 99.07 | 125.54 | 55.60 | 181.14 |
 
-With the start kick on s1p set apart (its lone cell's bottom plate holds 0.76 fF to the substrate, and 0.13 fF of its line to RING_EN is left), s1p carries 50.06 fF. The six stage nodes then span 50.06 fF (s1p) to 50.43 fF (s1n), 0.74%, well within the 3% that they must agree to. On the drawing with the former generator they spanned 50.05 to 50.28 fF, 0.46%. Two changes are the same on every node: the lower common mode of the new bias (0.842 V against 0.89 V) adds 0.07 fF of source and drain junction and 0.14 fF of varactor well junction. The rest is wiring, where s1p lost 0.31 fF to VSS, s3p 0.21 fF to VDD and 0.11 fF to vpw, and s3p gained 0.09 fF to band0 and to VSS. The left block grew by one spine, which moves the footer and every cell 1 um to the right, and the main pairs' deep n-well now ends at stage 3 as it begins at stage 1.
+With the start kick on s1p set apart (its lone cell's bottom plate holds 0.76 fF to the substrate, and 0.13 fF of its line to RING_EN is left), s1p carries 50.15 fF. The six stage nodes then span 50.15 fF (s1p) to 50.48 fF (s1n), 0.66%, well within the 3% that they must agree to. The p-well's capacitor moves no stage node by more than 0.01 fF. The drawing without it (Mim plate terms gives the run) has the same table but for s3n, which carries 39.98 fF completed, and for vnw and vpw, which carry 0.05 and 1.66 fF less completed. Its own capacitance on vpw, about 300 fF, is not in the table.
 
-vnw now carries the clamp: 448.63 fF of its junctions is the p+ source of the 120 clamp fingers on VDD, 0.452 V forward of the well, and most of Magic's 431.40 fF is the clamp's wiring under the drive node's capacitor.
+vnw carries the clamp: 448.63 fF of its junctions is the p+ source of the 120 clamp fingers on VDD, 0.452 V forward of the well, and most of Magic's 432.16 fF is the clamp's wiring under the drive node's capacitor.
 
 The completed netlist's lines of each node, by the net at their other end (`tclsh scripts/node_nets.tcl build/pex/tileclock_ring.spice`, fF):
 
 | Towards | s1p | s1n | s2p | s2n | s3p | s3n |
 |---|---|---|---|---|---|---|
-| band plates | 1.01 | 0.87 | 0.84 | 0.95 | 0.80 | 1.04 |
-| band0 | 0.08 | 0.08 | 0.09 | 0.09 | 0.17 | 0.09 |
+| band plates | 1.01 | 0.89 | 0.84 | 0.95 | 0.79 | 1.04 |
+| band0 | 0.09 | 0.09 | 0.09 | 0.09 | 0.17 | 0.09 |
 | band1 | 0.21 | 0.21 | 0.22 | 0.20 | 0.19 | 0.19 |
 | foot | 2.37 | 1.68 | 2.35 | 1.69 | 2.22 | 1.62 |
-| ring_en | 0.13 | 0.02 | 0 | 0 | 0 | 0 |
+| ring_en | 0.13 | 0.01 | 0 | 0 | 0 | 0 |
 | s1n | 2.99 | | 0.61 | 2.20 | 2.34 | 0.70 |
 | s1p | | 2.99 | 2.35 | 0.95 | 0.76 | 0.94 |
-| s2n | 0.95 | 2.20 | 2.67 | | 0.74 | 1.90 |
-| s2p | 2.35 | 0.61 | | 2.67 | 2.28 | 1.10 |
-| s3n | 0.94 | 0.70 | 1.10 | 1.90 | 3.13 | |
-| s3p | 0.76 | 2.34 | 2.28 | 0.74 | | 3.13 |
+| s2n | 0.95 | 2.20 | 2.69 | | 0.74 | 1.90 |
+| s2p | 2.35 | 0.61 | | 2.69 | 2.28 | 1.11 |
+| s3n | 0.94 | 0.70 | 1.11 | 1.90 | 3.18 | |
+| s3p | 0.76 | 2.34 | 2.28 | 0.74 | | 3.18 |
 | vc | 0.77 | 0.73 | 0.77 | 0.73 | 0.76 | 0.73 |
 | vdd | 3.41 | 3.52 | 3.29 | 3.54 | 3.16 | 3.89 |
 | vnw | 1.38 | 1.79 | 1.39 | 1.80 | 1.38 | 2.03 |
-| vpw | 1.64 | 1.44 | 1.23 | 1.50 | 0.82 | 1.88 |
-| vss | 11.57 | 10.86 | 10.76 | 10.87 | 11.00 | 10.55 |
+| vpw | 1.64 | 1.44 | 1.23 | 1.50 | 0.83 | 1.88 |
+| vss | 11.65 | 10.89 | 10.78 | 10.90 | 11.07 | 10.57 |
 | vss, well junction | 10.11 | 10.11 | 10.11 | 10.11 | 10.11 | 10.11 |
-| total | 40.66 | 40.14 | 40.03 | 39.95 | 39.88 | 39.89 |
+| total | 40.75 | 40.19 | 40.09 | 40.00 | 40.00 | 39.99 |
 
 Four features of the drawing keep the nodes alike:
 
 - The stage spines reach their banks through metal 4 jogs that land at the nearest point over the top plates (Floorplan). A jog over bare substrate adds about 0.075 fF/um, mostly through the edge term of metal 4 to the substrate in Magic's extraction (36.7 aF/um on each edge), so every micrometre of jog counts.
-- The cells stand 4 um left of the centre of bank 2. Stage 3 then carries 22.55 um of jogs, stage 2 4.95 um and stage 1 8.2 um. The d2s input copies load each node of stages 1 and 2 with about 0.5 fF of gate stub and poly over the substrate, and the longer jogs give stage 3 the same. The d2s itself, which loads stage 3, is not drawn here.
+- The cells stand 4 um left of the centre of bank 2. Stage 3 then carries 23.5 um of jogs, stage 2 4.7 um and stage 1 8.8 um. The d2s input copies load each node of stages 1 and 2 with about 0.5 fF of gate stub and poly over the substrate, and the longer jogs give stage 3 the same. The d2s itself, which loads stage 3, is not drawn here.
 - Bank 1 is mirrored and the kick sits at the end of the s1p jog, so the s1p bus track ends at the stage 1 spine like every other track ends at a spine.
 - No vpw track runs beside the outputs in channel C1.
 
-Within each stage the two outputs differ by at most 0.2 fF, though not line by line. The n-side nodes carry 0.4 to 0.6 fF more to vnw, since their output track in channel B1 lies next to the loads' row. The p-side nodes carry about 0.65 fF more to foot, since the main pairs' source stubs cross the outp track of channel C1 on their way to the foot track. The vpw lines range from 0.82 to 1.88 fF, and the input tracks of channel B2, on either side of its vpw track, account for part of that. s3n, the top bus track, carries the most to VDD (3.89 fF) from the n-well ring above the bus, and the least to the other stage nodes. VSS, vpw, vnw and foot are quiet, so these lines load the nodes in full.
+With the kick set apart, the two outputs of stage 1 differ by 0.33 fF and those of stages 2 and 3 by at most 0.09 fF, though not line by line. The n-side nodes carry 0.4 to 0.65 fF more to vnw, since their output track in channel B1 lies next to the loads' row. The p-side nodes carry about 0.65 fF more to foot, since the main pairs' source stubs cross the outp track of channel C1 on their way to the foot track. The vpw lines range from 0.83 to 1.88 fF, and the input tracks of channel B2, on either side of its vpw track, account for part of that. s3n, the top bus track, carries the most to VDD (3.89 fF) from the n-well ring above the bus, and the least to the other stage nodes. VSS, vpw, vnw and foot are quiet, so these lines load the nodes in full.
 
 ## Well drive on the extraction
 
-The benches below hold the drawn and extracted ring (build/pex/tileclock_ring.spice of this version) in place of ip/, and the schematic's figures are those of doc/well_drive.md. The ring runs in band 0 at VC 0.8 V. The drawn ring's figures come from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold -j 2 --out build/try/wb_ssc` (with its 20 mismatch samples), `signoff sim signoff/tileclock.toml inject --corner ss_cold --out build/try/inj_ssc` and `signoff sim signoff/tileclock.toml wellbias --corner tt --samples 0 --out build/try/wb_tt`.
+The benches below hold the drawn and extracted ring (build/pex/tileclock_ring.spice of the drawing before the bands were re-tiled and the p-well's capacitor was added) in place of ip/, and the schematic's figures are those of doc/well_drive.md. The ring runs in band 0 at VC 0.8 V. The drawn ring's figures come from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold -j 2 --out build/try/wb_ssc` (with its 20 mismatch samples), `signoff sim signoff/tileclock.toml inject --corner ss_cold --out build/try/inj_ssc` and `signoff sim signoff/tileclock.toml wellbias --corner tt --samples 0 --out build/try/wb_tt`.
 
 | Figure | Bench | Limit | Schematic | Drawn ring |
 |---|---|---|---|---|
@@ -284,11 +284,31 @@ The wells take 23 ns at ss_cold and 11 ns at tt to come within 10 mV after ring_
 
 Bench biasloop opens the follower in a copy of ip/tileclock_bias.spice, so it does not see the drawing. With the drawn junction areas and the completed netlist's capacitance on fold and pwd put into that copy, the follower's margin at ss_cold falls to 42.7 deg, under the 45 deg of the project's row drive_loop_pm (doc/failures/drawn-follower-fold-margin.md). The fold node, the follower's drain, carries 113.0 fF of capacitor lines in the drawing, 72.6 fF of them to pwd, and 38.6 fF of junction against 24.2 fF in the schematic. Most of that is the drain wiring of the 162 fingers over their own p-well, which is pwd. This is open: the loop needs the drawn fold node in its design.
 
+### With the p-well's capacitor
+
+On this version, with xholdpw drawn, bench wellbias at ss_cold gives the figures below. The drawn ring's come from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold -j 2 --out build/try/wb_ssc` (with its 20 mismatch samples) and the schematic's from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold --schematic --samples 0 --out build/try/wb_ssc_sch`.
+
+| Figure at ss_cold | Limit | Schematic | Drawn ring |
+|---|---|---|---|
+| VDD - VNW, running (V) | | 0.603 | 0.603 |
+| VPW, running (V) | | 0.568 | 0.568 |
+| largest bias, held and through a wake (V) | at most 0.65 | 0.606 | 0.605 |
+| p-well past its final value at wake (mV) | | 9.9 | 17.2 |
+| both wells within 10 mV after ring_en (ns) | | 15.1 | 31.2 |
+| drive current with the ring running (uA) | | 80.6 | 80.6 |
+| ring core current with the ring held (uA) | | 0.27 | 0.27 |
+| VDD - VNW over 20 samples (V) | | | 0.603 to 0.604 |
+| VPW over 20 samples (V) | | | 0.549 to 0.584 |
+| largest bias over 20 samples (V) | at most 0.65 | | 0.605 to 0.610 |
+| both wells within 10 mV over 20 samples (ns) | | | 25.7 to 39.0 |
+
+Both limited rows hold. The running biases of the drawn ring and the schematic agree to 0.1 mV, since the schematic now gives every finger as drawn. The wells take 31.2 ns to come within 10 mV after ring_en, and up to 39.0 ns over the samples, against the 23.3 ns of the table above, whose drawing had neither the capacitor nor the re-tiled bands. The schematic with the capacitor takes 15.1 ns. Benches inject and macro, and wellbias at the other corners, have not been run with the capacitor drawn.
+
 At the crossing ss_cold_1v98 (ss, 1.98 V, -40 C), bench wellbias on the drawn ring gives VDD - VNW 0.622 V running and 0.624 V at wake (`signoff sim benches/crossings.toml wellbias --corner ss_cold_1v98 --samples 0`), against 0.621 and 0.624 V on the schematic and 0.656 and 0.674 V with the former generator.
 
 ## Tuning range
 
-Bench coverage at tt on the completed extraction of this layout (`signoff sim signoff/tileclock_ring.toml coverage --corner tt --out build/try/cov_tt`) gives the bands below. The first column is the clean-clone CI run on the first completion, which kept Magic's lumps and plate terms, and the second the same bench on the drawing with the former generator, from the version of this document before the drive was drawn.
+Bench coverage at tt on the completed extraction of the drawing before the bands were re-tiled (`signoff sim signoff/tileclock_ring.toml coverage --corner tt --out build/try/cov_tt`) gives the bands below. The first column is the clean-clone CI run on the first completion, which kept Magic's lumps and plate terms, and the second the same bench on the drawing with the former generator, from the version of this document before the drive was drawn.
 
 | Band at tt | CI run (MHz) | Former generator (MHz) | Well drive (MHz) |
 |---|---|---|---|
@@ -311,4 +331,4 @@ In that run the goal of at least 3% held at every corner. ss_cold, ss_hot and ff
 
 ## Sign-off
 
-signoff/tileclock_ring.toml names the layout, the schematics in ip/ and the completed netlist as the ring's extraction. `make pex` runs `signoff extract` with `-D completed=`, which leaves that key empty so that Magic's own netlist comes out. The planted fault tests/faults/band_switch_contact.patch drops the drain contact of the double band switch, and LVS of the ring fails. At this version `signoff run signoff/tileclock_ring.toml --only drc,lvs` gives zero DRC errors in KLayout and Magic and an LVS match, `--only pex` and `--only faults` pass, and the coverage row has been run at tt only.
+signoff/tileclock_ring.toml names the layout, the schematics in ip/ and the completed netlist as the ring's extraction. `make pex` runs `signoff extract` with `-D completed=`, which leaves that key empty so that Magic's own netlist comes out. The planted fault tests/faults/band_switch_contact.patch drops the drain contact of the double band switch, and LVS of the ring fails. At this version `signoff run signoff/tileclock_ring.toml --only drc,lvs` gives zero DRC errors in KLayout and Magic and an LVS match, `--only pex` and `--only faults` pass, and the coverage rows have not been run on this version (Tuning range gives the last run, at tt on an earlier drawing).
