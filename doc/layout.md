@@ -284,6 +284,8 @@ The wells take 23 ns at ss_cold and 11 ns at tt to come within 10 mV after ring_
 
 Bench biasloop opens the follower in a copy of ip/tileclock_bias.spice, so it does not see the drawing. With the drawn junction areas and the completed netlist's capacitance on fold and pwd put into that copy, the follower's margin at ss_cold falls to 42.7 deg, under the 45 deg of the project's row drive_loop_pm (doc/failures/drawn-follower-fold-margin.md). The fold node, the follower's drain, carries 113.0 fF of capacitor lines in the drawing, 72.6 fF of them to pwd, and 38.6 fF of junction against 24.2 fF in the schematic. Most of that is the drain wiring of the 162 fingers over their own p-well, which is pwd. This is open: the loop needs the drawn fold node in its design.
 
+At the crossing ss_cold_1v98 (ss, 1.98 V, -40 C), bench wellbias on the drawn ring gives VDD - VNW 0.622 V running and 0.624 V at wake (`signoff sim benches/crossings.toml wellbias --corner ss_cold_1v98 --samples 0`), against 0.621 and 0.624 V on the schematic and 0.656 and 0.674 V with the former generator.
+
 ### With the p-well's capacitor
 
 On this version, with xholdpw drawn, bench wellbias at ss_cold gives the figures below. The drawn ring's come from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold -j 2 --out build/try/wb_ssc` (with its 20 mismatch samples) and the schematic's from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold --schematic --samples 0 --out build/try/wb_ssc_sch`.
@@ -303,8 +305,6 @@ On this version, with xholdpw drawn, bench wellbias at ss_cold gives the figures
 | both wells within 10 mV over 20 samples (ns) | | | 25.7 to 39.0 |
 
 Both limited rows hold. The running biases of the drawn ring and the schematic agree to 0.1 mV, since the schematic now gives every finger as drawn. The wells take 31.2 ns to come within 10 mV after ring_en, and up to 39.0 ns over the samples, against the 23.3 ns of the table above, whose drawing had neither the capacitor nor the re-tiled bands. The schematic with the capacitor takes 15.1 ns. Benches inject and macro, and wellbias at the other corners, have not been run with the capacitor drawn.
-
-At the crossing ss_cold_1v98 (ss, 1.98 V, -40 C), bench wellbias on the drawn ring gives VDD - VNW 0.622 V running and 0.624 V at wake (`signoff sim benches/crossings.toml wellbias --corner ss_cold_1v98 --samples 0`), against 0.621 and 0.624 V on the schematic and 0.656 and 0.674 V with the former generator.
 
 ## Tuning range
 
