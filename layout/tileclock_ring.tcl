@@ -1746,13 +1746,19 @@ note gap vss all $strip
 # um from it, centred between the drive row's S/D channel and bank 3's
 # switches, and may reach 0.4 um into either. Its top plate runs right in
 # metal 4 to the spine, and its bottom plate meets the VSS track of channel E
-# by a via2 under its strip.
+# by a via2 under its strip, so it is raised from the centre where the track
+# would come nearer than 0.4 um to the plate's top edge (when the banks grow
+# taller than the drive rows beside them).
 lassign [cap_size hold_pwell] width height
 set switches_bottom [expr {$track(E,vss) + $pitch / 2.0 + 0.4}]
 if {$height > $switches_bottom - $ms_top + 0.8} {
     error "no room for the p-well's capacitor between $ms_top and $switches_bottom um"
 }
-set placed [capacitor hold_pwell [expr {$x_vpw - 0.165 - 1.2 - $width}] [expr {($ms_top + $switches_bottom - $height) / 2.0}] 1]
+set y [expr {max(($ms_top + $switches_bottom - $height) / 2.0, $track(E,vss) + 0.4 - $height)}]
+if {$y > $track(E,vss) - 0.4 || $y < $ms_top - 0.4} {
+    error "the p-well's capacitor at $y um misses the VSS track at $track(E,vss) um or the drive row"
+}
+set placed [capacitor hold_pwell [expr {$x_vpw - 0.165 - 1.2 - $width}] $y 1]
 lassign [dict get $placed mim] mx0 my0 mx1 my1
 set y [expr {($my0 + $my1) / 2.0}]
 rect m4 [expr {$mx1 - 1.0}] [expr {$y - 0.15}] [expr {$x_vpw + 0.15}] [expr {$y + 0.15}]
