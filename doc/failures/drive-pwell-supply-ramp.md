@@ -10,7 +10,7 @@ The ring's p-well sits over the deep n-well, which is tied to VDD, so a fast sup
 
 ## Fix
 
-A 12 by 12 um MIM capacitor, xholdpw, from VPW to VSS (ip/tileclock_bias.spice, drawn below bank 3's switches in layout/tileclock_ring.tcl). Against the junction to the deep n-well it divides the ramp's lift to under 0.35 V at ss_cold, until xrestp takes over. When the ring runs it joins the drive node's 32 by 32 um capacitor through xjoin and adds about a tenth to it, which moves the follower loop's phase margin by under a degree. In a scratch copy with 0.3 pF from VPW to VSS, bench macro gave bias_max_v 0.605 V at ss_cold and 0.554 V at ff_cold, with settle_ns 27.26 and 23.9 ns. The drawn capacitor is in the extraction of `make layout pex`, and row bias_wake of signoff/tileclock.toml judges the figure at every corner.
+A 12 by 12 um MIM capacitor, xholdpw, from VPW to VSS (ip/tileclock_bias.spice, drawn below bank 3's switches in layout/tileclock_ring.tcl). Against the junction to the deep n-well it divides the ramp's lift to under 0.35 V at ss_cold, until xrestp takes over. When the ring runs it joins the drive node's 32 by 32 um capacitor through xjoin and adds about a tenth to it, which raised the follower loop's phase margin in bench biasloop from 50.59 to 50.82 deg at ss_cold, 67.3 to 68.5 deg at tt and 58.6 to 59.5 deg at ff_cold. In a scratch copy with 0.3 pF from VPW to VSS, bench macro gave bias_max_v 0.605 V at ss_cold and 0.554 V at ff_cold, with settle_ns 27.26 and 23.9 ns. The drawn capacitor is in the extraction of `make layout pex`, and row bias_wake of signoff/tileclock.toml judges the figure at every corner.
 
 ## Runs
 
