@@ -87,9 +87,10 @@ build/layout/tileclock_ring.gds: layout/tileclock_ring.tcl
 
 pex: build/pex/tileclock_ring.spice
 
-# Magic's netlist, the ring's leaf cells extracted alone with its taps, and the completion.
+# Magic's netlist, the ring's leaf cells extracted alone with its taps, the completion, and its
+# comparison with the schematic device by device (widths, junction areas, capacitor sizes), which LVS does not make.
 # The table of lone cells is written last, so it tells whether Magic's script ran through.
-PEX_SCRIPTS := scripts/ring_cells.tcl scripts/ring_pex.tcl scripts/completion.tcl
+PEX_SCRIPTS := scripts/ring_cells.tcl scripts/ring_pex.tcl scripts/completion.tcl scripts/ring_compare.tcl
 build/pex/tileclock_ring.spice: build/layout/tileclock_ring.gds $(PEX_SCRIPTS) signoff/tileclock_ring.toml $(RING_SCHEMATIC)
 	rm -rf $@ build/pex/cells
 	mkdir -p build/pex
@@ -97,6 +98,7 @@ build/pex/tileclock_ring.spice: build/layout/tileclock_ring.gds $(PEX_SCRIPTS) s
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/ring_cells.tcl < /dev/null > build/pex/cells.log 2>&1
 	@if grep -q "^Error" build/pex/cells.log || ! test -s build/pex/cells/cells.txt; then cat build/pex/cells.log; exit 1; fi
 	PDK_ROOT=$(PDK_ROOT) tclsh scripts/ring_pex.tcl build/extracted/tileclock_ring.spice build/pex/cells build/layout/tileclock_ring.wells $@
+	tclsh scripts/ring_compare.tcl $@ > build/pex/compare.log || (cat build/pex/compare.log; rm -f $@; exit 1)
 
 # the layout plot in doc/plots; needs the klayout module
 layout_png: build/layout/tileclock_ring.gds

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of tileclock was reviewed before design work by readers who had only the specification and the plan. The table keeps each finding that held, with the fix taken and the test or run that covers it. Runs named here are benches of ``signoff/tileclock.toml``. A second reading of the plan gave the cases S1 and S2. The F rows were found in the netlists, benches and clean-clone CI run of the first cut, and the W rows in a reading of the changed plan with short runs of the kit's junction models.
+The plan of tileclock was reviewed before design work by readers who had only the specification and the plan. The table keeps each finding that held, with the fix taken and the test or run that covers it. Runs named here are benches of ``signoff/tileclock.toml``. A second reading of the plan gave the cases S1 and S2. The F rows were found in the netlists, benches and clean-clone CI run of the first cut, the W rows in a reading of the changed plan with short runs of the kit's junction models, and the D rows in a third review of the built and drawn macro; D5 to D9 are built with the rest of the macro and the PLL in the next version, and are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The CPU estimate of CI was low.
      - serious
      - Budgets are per bench in CPU minutes, with a whole-CI ceiling of 150 CPU minutes.
-     - The CI log, which gives the CPU time of each bench after each signoff run (scripts/bench_times.tcl). The whole models configuration took 49 CPU minutes (6 min 45 s on 8 cores) in the clean-clone CI run of this version, 18.5 of them in the duty bench with its 20 samples.
+     - The CI log, which gives the CPU time of each bench after each signoff run (scripts/bench_times.tcl). CI_R8_FIGURES
    * - R9
      - The flow timed the wrong Liberty corners.
      - minor
@@ -81,12 +81,12 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The duty bench has no clock-tree buffers of the routed sequencer in the CLK path, whose skew adds to the 230 ps budget.
      - serious
      - Once the flow exists, the clk to clk_gated path is taken with its buffers and wire loads from the routed netlist into the duty and macro benches, inside the 230 ps budget.
-     - Benches macro, sleep and en_fall hold the routed sequencer (``make flow``, the kit cells with the routed wire loads of the flow's SPEF), and bench duty its clk to clk_gated path (scripts/clock_path.tcl). In the CI run of this version the path's rise delay less its fall delay is -62 ps (ss_cold) to +5 ps (ss_hot) over the corners and -27 to -4 ps over the 20 samples, inside the 70 ps of the inverters and clock gate, and duty is 50.39 to 52.99% at the corners and 47.89 to 53.28% over the samples.
+     - Benches macro, sleep and en_fall hold the routed sequencer (``make flow``, the kit cells with the routed wire loads of the flow's SPEF), and bench duty its clk to clk_gated path (scripts/clock_path.tcl). In the CI run of this version the path's rise delay less its fall delay is -62 ps (ss_cold) to +5 ps (ss_hot) over the corners and -39 to -2 ps over the 20 samples, inside the 70 ps of the inverters and clock gate, and duty is 48.78 to 52.65% at the corners and 48.47 to 54.52% over the samples.
    * - F1
      - No band covers 218 to 294 MHz at ss, 1.62 V and -40 C, where the cell stack runs in weak inversion and the ring's corner spread (about 4.0) exceeds what four bands cover.
      - serious
-     - A forward bias of the load n-well (VNW below VDD) and of the main-pair p-well over deep n-well (VPW above VSS), set by a transistor generator inside tileclock_ring (doc/failures/ss-cold-band-coverage.md holds the attempts).
-     - Benches trim, macro and startup at every corner, and coverage in ``signoff/tileclock_ring.toml`` on the extracted ring. In the CI run of this version: range_low at most 210.82 MHz (ff_hot), range_high at least 303.53 MHz (ss_cold), a coverage margin of at least 3.24% (ss_cold), main within 0.9% of 256 MHz and startup at most 26.19 ns (ss_cold), all on the extracted ring.
+     - A forward bias of the load n-well (VNW below VDD) and of the main-pair p-well over deep n-well (VPW above VSS), set inside tileclock_ring, first by a transistor generator (doc/failures/ss-cold-band-coverage.md holds the attempts) and now by the well drive of D1.
+     - Benches trim, macro and startup at every corner, and coverage in ``signoff/tileclock_ring.toml`` on the extracted ring. In the CI run of this version: range_low at most 208.65 MHz (ff_hot), range_high at least 306.91 MHz (ff_cold), a coverage margin of at least 4.29% (ff_hot), main within 0.9% of 256 MHz and startup at most 40.83 ns (ss_cold), all on the extracted ring.
    * - F2
      - The varactor wells' junction to the substrate was missing from the schematic, and the thin margins at ss_hot and ff_hot would not survive extraction.
      - serious
@@ -101,12 +101,12 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The wake step drives about 0.9 V of charge from the six stage nodes through the varactors into VC, which recovers with the 10 kOhm source.
      - serious
      - Not mended at the cause. Two attempts, a fixed capacitor of about 0.33 pF from RING_EN to VC, first on RING_EN itself and then behind two inverters, cut the wake at VC 1.4 V from about 30 to 10 to 12 ns at ss_hot, but made the wake at the 256 MHz point slower (29 to 32 ns against 15 ns), because near the operating point the varactors take little charge and a fixed capacitor overshoots. Both were taken out. The settle row is met without them, with the varactor grown only as far as the band-0 ratio at ff_hot needs (doc/failures/wake-vc-charge.md).
-     - settle_ns of bench macro, the worst of the wakes at VC 0.2 V, at the 256 MHz point and at VC 1.4 V, at every corner. In the CI run of this version: at most 30.03 ns (ss_hot) against 40 ns.
+     - settle_ns of bench macro, the worst of the wakes at VC 0.2 V, at the 256 MHz point and at VC 1.4 V, at every corner. In the CI run of this version: at most 28.45 ns (ss_hot) against 40 ns.
    * - F5
      - Bench sleep averages the current 300 to 400 ns after EN falls, while the held nodes still drift, so its figure is not the settled current.
      - minor
-     - The short window stays in CI, since it is the pessimistic one.
-     - Bench sleep at every corner, and ``make sleep_settled``, which runs the same circuit to 20 us and averages 19 to 20 us: 0.429 uA at tt, 0.206 at ss_cold, 0.264 at ss_hot, 0.800 at ff_cold and 1.151 uA at ff_hot, against 0.577 to 1.263 uA in the short window of the same run. The current has stopped drifting by 5 us, within 0.01 uA of the 20 us figure at every corner.
+     - The short window stays in CI: at the worst corner, ff_hot, it is the pessimistic figure.
+     - Bench sleep at every corner, and ``make sleep_settled``, which runs the same circuit to 20 us and averages 19 to 20 us: 0.488 uA at tt, 0.272 at ss_cold, 0.187 at ss_hot, 0.857 at ff_cold and 0.847 uA at ff_hot, against 0.333 to 0.956 uA in the short window of the same run. At ff_cold the settled current is 0.021 uA above the short window, as the ring core's current rises between the two windows (not traced further); at the other corners it is below it. The current has stopped drifting by 5 us, within 0.01 uA of the 20 us figure at every corner.
    * - W1
      - A reset of the gate latch and its copy from EN brings back the S1 runt.
      - serious
@@ -115,18 +115,18 @@ The plan of tileclock was reviewed before design work by readers who had only th
    * - W2
      - The wake step knocks the well bias off through the main pair's and the loads' junctions, and a clamp of nanoamperes takes microseconds to recover.
      - serious
-     - Each well has a 24 by 24 um MIM bypass capacitor (about 1.2 pF) to its own rail, and a 12 by 12 um one to the other rail, so that a supply ramp lifts each well by about 0.2 VDD at once and no further (doc/failures/well-ramp-kick-ff-cold.md).
-     - Bench macro prints bias_max_v, the largest forward bias of either well over its whole record, wakes included, held to 0.65 V at every corner by the row bias_wake, and bench duty prints it over the 20 mismatch samples (row bias_mismatch). In the CI run of this version: bias_max_v at most 0.633 V (ss_cold), and 0.443 to 0.507 V over the 20 samples.
+     - The first fix was a 24 by 24 um MIM bypass from each well to its own rail and a 12 by 12 um one to the other (doc/failures/well-ramp-kick-ff-cold.md). The well drive of D1 replaced it: each well is held from a standing current of tens of microamperes while the ring runs, both wells sit on their rails in sleep and are restored at wake, and a 12 by 12 um capacitor holds the p-well through a fast supply ramp (doc/failures/drive-pwell-supply-ramp.md).
+     - Bench macro prints bias_max_v, the largest forward bias of either well over its whole record, supply ramp and wakes included, held to 0.65 V at every corner by the row bias_wake; bench wellbias prints the time for both wells to come within 10 mV after ring_en. In the CI run of this version: bias_max_v at most 0.605 V (ss_cold), the wells within 10 mV at most 31.2 ns after ring_en (ss_cold) and 25.7 to 39.0 ns over the 20 samples there, inside the 40 ns of the settle row (settle at most 28.45 ns).
    * - W3
      - A junction clamped at a fixed current falls about 3 mV/K, so a bare clamp set for cold leaves ss_hot unbiased.
      - serious
-     - The generator in ip/tileclock_bias.spice follows headroom, not a junction. A replica of a load over a main device, bodies on the wells, draws current only where their thresholds leave room under VDD, and a mirror of it pulls the p-well down against a pull-up of five l 20 um pfets in series, so the p-well rises where headroom is short (cold, slow) and falls to VSS where it is not. The n-well is pulled down from VDD by an nfet sink that mirrors a second chain of five l 20 um pfets into a diode, and rests where that current meets its clamp and the loads' junctions. Both wells have a clamp: a 0.6/2 um nfet diode on the p-well and a 0.42/0.15 um load-type pfet diode on the n-well, which hold them under 0.65 V (doc/failures/bias-ss-zero-supply.md and doc/failures/ss-cold-band-coverage.md).
-     - Bench wellbias prints VDD - VNW, VPW and the well currents at every corner. In the CI run of this version, VDD - VNW / VPW with the ring running: tt 0.470 / 0.115 V, ss_cold 0.618 / 0.578 V, ss_hot 0.253 / 0.022 V, ff_cold 0.560 / 0.299 V, ff_hot 0.252 / 0.014 V; the row wells_bias holds the largest of either, through a wake, to 0.65 V (at most 0.634 V, ss_cold).
+     - The p-well level follows headroom, not a junction: a replica of a load over a main device, bodies on the wells, draws current only where their thresholds leave room under VDD, so the p-well rises where headroom is short (cold, slow) and falls to VSS where it is not. The n-well is held by a load-type pfet diode with its body on the well, whose voltage follows the loads' threshold over temperature, at the current of an nfet sink (doc/datasheet.md, Power-up and well drive).
+     - Bench wellbias prints VDD - VNW and VPW at every corner, and coverage in ``signoff/tileclock_ring.toml`` judges the band margin that the bias buys. In the CI run of this version, VDD - VNW / VPW with the ring running: tt 0.453 / 0.114 V, ss_cold 0.603 / 0.568 V, ss_hot 0.276 / 0.000 V, ff_cold 0.553 / 0.309 V, ff_hot 0.213 / 0.000 V; the row wells_bias holds the largest of either, through a wake, to 0.65 V (at most 0.605 V, ss_cold), and coverage is 8.20% at ss_hot.
    * - W4
      - The two coverage conditions of the first plan were not sufficient, since band 3 reaches down only to F x 218/(294 S).
      - serious
      - The bands are judged by the bound 294 (1 + m) <= F <= 294 S/(1 + m) with m = 3%, which the coverage margin of the chosen band measures directly.
-     - Bench trim prints margin_pct at every corner, and the goal on coverage in ``signoff/tileclock_ring.toml`` holds it to 3%. In the CI run of this version: at least 3.24% (ss_cold).
+     - Bench trim prints margin_pct at every corner, and the goal on coverage in ``signoff/tileclock_ring.toml`` holds it to 3%. In the CI run of this version: at least 4.29% (ff_hot).
    * - W5
      - Magic extracts the n-well as area capacitance only and the p-well over deep n-well at about a third, so the extracted ring would run some 9% fast.
      - serious
@@ -136,4 +136,59 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The locked coverage row asks for 0% of margin, the plan for 3%.
      - minor
      - A goal of at least 3 on the worst coverage figure (spec.coverage) in ``signoff/tileclock_ring.toml``.
-     - The goals check of that configuration. In the CI run of this version: at least 3.24% (ss_cold).
+     - The goals check of that configuration. In the CI run of this version: at least 4.29% (ff_hot).
+   * - D1
+     - The wells are held by nanoamperes, so current injected into the substrate pushes them far past the forward-bias limit; no guard ring surrounds the forward-biased wells.
+     - serious
+     - The well drive (ip/tileclock_bias.spice): a 600 um load-type diode clamp with an nfet sink holds the n-well, and a flipped voltage follower with a shunt of mirror gain 10 holds the p-well at the level of a nanoampere replica loop. In sleep the forward bias is removed (VNW to VDD, VPW to VSS) and restored at wake, since holding it would cost 62 to 178 uA against the 2 uA sleep row. The drawn ring surrounds the loads' n-well with a p-tap ring to VSS and an n-well ring to VDD, and each deep n-well with the kit's n-well ring, tied to VDD on every side; the datasheet asks for 50 um from substrate injectors (doc/layout.md, Guard rings).
+     - Bench inject at every corner, with the rows inject_nw_dc, inject_pw_dc, inject_1pc, inject_10pc_recovery, inject_10pc_running, inject_sleep and the reported inject_10pc_peak; drive_loop_pm of bench biasloop; the sleep and power rows with the drive; DRC and LVS of ``signoff/tileclock_ring.toml``. In the CI run of this version: 20 uA moves the n-well by at most 25.4 mV and the p-well by at most 11.7 mV (ss_hot), 1 pC leaves at most 0.636 V (ss_cold), 10 pC peaks at 0.752 to 0.984 V and leaves the ring running and the wells within 3.02 mV after 1 us, 20 uA in sleep gives at most 0.046 V, the follower has 50.8 deg at ss_cold, sleep is at most 0.971 uA and power 2.80 mW.
+   * - D2
+     - The well bias's mismatch is checked only at tt, where its margin is widest; at ss_cold one sample passed 0.65 V and the p-well fell by up to 117 mV.
+     - serious
+     - The replica's two devices are twice the area of the former minimum devices, and the rows run over the 20 fixed-seed samples at ss_cold as well.
+     - Row bias_mismatch_ss_cold (bench wellbias, 20 samples at ss_cold) and row coverage_mismatch_ss_cold of ``signoff/tileclock_ring.toml`` (bench coverage, every sample covered). In the CI run of this version: the largest bias 0.605 to 0.610 V, VPW 0.549 to 0.584 V, and every sample covered in band 0 with 3.10% (sample 12) to 6.04% of margin.
+   * - D3
+     - The extraction puts every varactor's source and drain junction on stage node s1n, and LVS does not compare areas.
+     - serious
+     - The completion (scripts/completion.tcl, scripts/ring_pex.tcl) shares each lump that Magic makes out to the devices of its net, each with the areas and perimeters drawn in its lone cell (scripts/ring_cells.tcl), and fails when a terminal carries more or less diffusion than is drawn under it. The bands were re-tiled on the corrected netlist (unit 6.1 um, double 8.63 um).
+     - The completion cases of tests/cases/completion.test (among them more-than-drawn, lump-more-than-drawn, less-than-drawn and two-lumps), ``make pex``, which stops when scripts/ring_compare.tcl finds a device whose width, areas or capacitor size differ from the schematic, and the table of stage node capacitance in doc/layout.md (spread 0.66% with the kick set apart). Coverage in the CI run of this version: at least 4.29% (ff_hot).
+   * - D4
+     - The MIM capacitor's plate-to-plate term is counted twice.
+     - serious
+     - The completion takes out of the line between a capacitor's plates the term that Magic gives the lone kit cell of that size, extracted alone (3.77 fF on the unit and 7.19 fF on the double at the present sizes), and keeps the rest of the placed term, which is coupling to the stage's metal-4 spine.
+     - The plate-term cases of tests/cases/completion.test (plate-term, plate-terms-summed, plate-line-missing, plate-line-small, plate-no-lone-cell), the table of mim plate terms that ``make pex`` prints, and doc/layout.md (Mim plate terms).
+   * - D5
+     - A band chosen once cannot hold 256 MHz across the supply.
+     - serious
+     - Next version, with the PLL's band choice.
+     - Not covered in this version; listed in doc/datasheet.md, Limits of this version.
+   * - D6
+     - An unknown EN makes the model clock and raise READY without a message.
+     - serious
+     - Next version.
+     - Not covered in this version.
+   * - D7
+     - The model's supply dependence drifts beyond 3% off the corner's supply, and nothing checks VDD, VC or the band pins.
+     - serious
+     - Next version.
+     - Not covered in this version.
+   * - D8
+     - The datasheet's 256 MHz point is wrong.
+     - serious
+     - Next version. The stale VC and READY figures were taken out of the datasheet, which gives the VC that bench macro finds at each corner.
+     - Not covered in this version.
+   * - D9
+     - The sequencer is timed at 320 MHz, but the ring clocks it faster within the port ranges.
+     - serious
+     - Next version.
+     - Not covered in this version.
+   * - D10
+     - The reset test prints wake failures and sleep pulses that no row judges.
+     - minor
+     - Both are judged: bench seq prints reset_wake_failures and reset_sleep_pulses_max.
+     - Rows seq_wake (at most 0) and seq_sleep_pulses (at most 1) of ``signoff/tileclock.toml``. In the CI run of this version: 0 and 1.
+   * - D11
+     - The mirror comment and a failure note give stale figures.
+     - minor
+     - The well drive replaced the mirror and its comment; the comments of ip/tileclock_bias.spice give the drive's figures, and doc/failures/ss-cold-noise-start.md gives the cell's cross-coupled ratio of 0.70. The model's supply figure follows with D7.
+     - Reading of the comments and notes named here against the CI run of this version; the model's supply figure is not covered in this version.

@@ -253,42 +253,9 @@ With the kick set apart, the two outputs of stage 1 differ by 0.33 fF and those 
 
 ## Well drive on the extraction
 
-The benches below hold the drawn and extracted ring (build/pex/tileclock_ring.spice of the drawing before the bands were re-tiled and the p-well's capacitor was added) in place of ip/, and the schematic's figures are those of doc/well_drive.md. The ring runs in band 0 at VC 0.8 V. The drawn ring's figures come from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold -j 2 --out build/try/wb_ssc` (with its 20 mismatch samples), `signoff sim signoff/tileclock.toml inject --corner ss_cold --out build/try/inj_ssc` and `signoff sim signoff/tileclock.toml wellbias --corner tt --samples 0 --out build/try/wb_tt`.
+Every bench of signoff/tileclock.toml that holds the well drive (wellbias, inject, biasloop, startup, macro, sleep, duty) runs on the drawn and extracted ring, and the datasheet gives their figures at every corner from the signoff run (doc/datasheet.md, Well drive). This part compares the drawing with the schematic at ss_cold, where the forward bias has the least margin.
 
-| Figure | Bench | Limit | Schematic | Drawn ring |
-|---|---|---|---|---|
-| VDD - VNW, running, ss_cold (V) | wellbias | | 0.602 | 0.603 |
-| VPW, running, ss_cold (V) | wellbias | | 0.582 | 0.568 |
-| largest bias, held and through a wake, ss_cold (V) | wellbias | at most 0.65 | 0.605 | 0.605 |
-| both wells within 10 mV after ring_en, ss_cold (ns) | wellbias | | 9.1 | 23.3 |
-| drive current with the ring running, ss_cold (uA) | wellbias | | 80 | 80.4 |
-| ring core current with the ring held, ss_cold (uA) | wellbias | | 0.27 | 0.27 |
-| VDD - VNW over 20 samples at ss_cold (V) | wellbias | | 0.602 to 0.603 | 0.602 to 0.603 |
-| VPW over 20 samples at ss_cold (V) | wellbias | | 0.566 to 0.598 | 0.556 to 0.587 |
-| largest bias over 20 samples at ss_cold (V) | wellbias | at most 0.65 | 0.604 to 0.618 | 0.605 to 0.613 |
-| n-well shift for 20 uA out of the well, ss_cold (mV) | inject | at most 30 | 9.8 | 9.8 |
-| p-well shift for 20 uA into the well, ss_cold (mV) | inject | at most 30 | 5.8 | 7.3 |
-| largest bias after 1 pC into either well, ss_cold (V) | inject | at most 0.65 | 0.642 | 0.636 |
-| largest bias during 10 pC, ss_cold (V) | inject | reported | 0.983 | 0.984 |
-| change 1 us after 10 pC, ss_cold (mV) | inject | at most 10 | 3.3 | 1.4 |
-| ring stopped after 10 pC, ss_cold | inject | 0 | 0 | 0 |
-| largest bias in sleep with 20 uA into either well, ss_cold (V) | inject | at most 0.1 | 0.046 | 0.046 |
-| VDD - VNW and VPW, running, tt (V) | wellbias | | 0.453 and 0.114 | 0.453 and 0.114 |
-| largest bias, held and through a wake, tt (V) | wellbias | at most 0.65 | 0.455 | 0.455 |
-| both wells within 10 mV after ring_en, tt (ns) | wellbias | | 4.9 | 10.8 |
-| phase margin of the p-well follower, ss_cold, tt and ff_cold (deg) | biasloop | at least 45 | 50.8, 79.3 and 77.9 | 42.7, 65.3 and 64.1, estimated |
-
-Every row of benches wellbias and inject holds at ss_cold on the drawn ring. The n-well agrees with the schematic to 1 mV. The p-well runs 14 mV lower at ss_cold, because the drawn follower is 162 separate fingers and sits on the set well as the design intends, where the schematic's single nf=162 device stands 19 mV above it (doc/failures/follower-fingers-pwell-ss-cold.md). The lower p-well takes 6 mV off its peak after 1 pC.
-
-The wells take 23 ns at ss_cold and 11 ns at tt to come within 10 mV after ring_en, two to two and a half times the schematic's figures, and the p-well passes its final value by 19 mV at ss_cold and by 45 mV at tt (18 mV on the schematic at tt). The drawn drive node and p-well carry several hundred femtofarads of wiring and junction that the schematic lacks, and the follower has less phase margin. Bench macro, whose settle row allows 40 ns from EN, has not been run on this layout.
-
-Bench biasloop opens the follower in a copy of ip/tileclock_bias.spice, so it does not see the drawing. With the drawn junction areas and the completed netlist's capacitance on fold and pwd put into that copy, the follower's margin at ss_cold falls to 42.7 deg, under the 45 deg of the project's row drive_loop_pm (doc/failures/drawn-follower-fold-margin.md). The fold node, the follower's drain, carries 113.0 fF of capacitor lines in the drawing, 72.6 fF of them to pwd, and 38.6 fF of junction against 24.2 fF in the schematic. Most of that is the drain wiring of the 162 fingers over their own p-well, which is pwd. This is open: the loop needs the drawn fold node in its design.
-
-At the crossing ss_cold_1v98 (ss, 1.98 V, -40 C), bench wellbias on the drawn ring gives VDD - VNW 0.622 V running and 0.624 V at wake (`signoff sim benches/crossings.toml wellbias --corner ss_cold_1v98 --samples 0`), against 0.621 and 0.624 V on the schematic and 0.656 and 0.674 V with the former generator.
-
-### With the p-well's capacitor
-
-On this version, with xholdpw drawn, bench wellbias at ss_cold gives the figures below. The drawn ring's come from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold -j 2 --out build/try/wb_ssc` (with its 20 mismatch samples) and the schematic's from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold --schematic --samples 0 --out build/try/wb_ssc_sch`.
+Bench wellbias at ss_cold on this version: the drawn ring's figures are those of `signoff run signoff/tileclock.toml` (row wells_bias and, for the samples, bias_mismatch_ss_cold), and the schematic's come from `signoff sim signoff/tileclock.toml wellbias --corner ss_cold --schematic --samples 0 --out build/try/wb_ssc_sch`. The ring runs in band 0 at VC 0.8 V.
 
 | Figure at ss_cold | Limit | Schematic | Drawn ring |
 |---|---|---|---|
@@ -304,30 +271,29 @@ On this version, with xholdpw drawn, bench wellbias at ss_cold gives the figures
 | largest bias over 20 samples (V) | at most 0.65 | | 0.605 to 0.610 |
 | both wells within 10 mV over 20 samples (ns) | | | 25.7 to 39.0 |
 
-Both limited rows hold. The running biases of the drawn ring and the schematic agree to 0.1 mV, since the schematic now gives every finger as drawn. The wells take 31.2 ns to come within 10 mV after ring_en, and up to 39.0 ns over the samples, against the 23.3 ns of the table above, whose drawing had neither the capacitor nor the re-tiled bands. The schematic with the capacitor takes 15.1 ns. Benches inject and macro, and wellbias at the other corners, have not been run with the capacitor drawn.
+The running biases of the drawn ring and the schematic agree to 0.1 mV, since the schematic gives every finger as drawn (doc/failures/follower-fingers-pwell-ss-cold.md and doc/failures/finger-count-binning.md). The drawn wells take twice the schematic's time to come within 10 mV after ring_en, and up to 39.0 ns in one sample: the drawn drive node and p-well carry several hundred femtofarads of wiring and junction that the schematic lacks, and the p-well passes its final value by 17 mV. The ring's own settling is judged by row settle of bench macro, which counts from EN: at most 28.45 ns (ss_hot) and 22.74 ns at ss_cold in the same run.
+
+Bench biasloop opens both loops of the drive in the ring's own netlist, so it holds the drawn fold and pwd nodes as extracted. The follower's phase margin is 50.82 deg at ss_cold (unity gain at 62.5 MHz), 68.46 deg at tt and 59.52 deg at ff_cold, and 180 deg at the hot corners, where the p-well rests on VSS (row drive_loop_pm, at least 45). An estimate on a copy of the schematic with the drawn fold wiring had given 42.7 deg at ss_cold (doc/failures/drawn-follower-fold-margin.md).
+
+At the crossing ss_cold_1v98 (ss, 1.98 V, -40 C), bench wellbias on the drawn ring gives VDD - VNW 0.622 V running and 0.624 V at wake (doc/crossings.md), against 0.656 and 0.674 V with the former generator.
 
 ## Tuning range
 
-Bench coverage at tt on the completed extraction of the drawing before the bands were re-tiled (`signoff sim signoff/tileclock_ring.toml coverage --corner tt --out build/try/cov_tt`) gives the bands below. The first column is the clean-clone CI run on the first completion, which kept Magic's lumps and plate terms, and the second the same bench on the drawing with the former generator, from the version of this document before the drive was drawn.
+The bands were re-tiled on the completed extraction with the well drive (unit 6.1 um, double 8.63 um; doc/failures/ff-band3-after-extraction-fix.md). Bench coverage of `signoff run signoff/tileclock_ring.toml` on this version gives, in MHz from VC 1.4 to 0.2 V:
 
-| Band at tt | CI run (MHz) | Former generator (MHz) | Well drive (MHz) |
-|---|---|---|---|
-| 0 | 213.3 to 454.0 | 216.55 to 469.21 | 216.78 to 470.04 |
-| 1, chosen | 176.3 to 316.3 | 180.10 to 328.73 | 180.36 to 329.37 |
-| 2 | | 153.52 to 250.20 | 153.75 to 250.76 |
-| 3 | 130.9 to 195.3 | 134.57 to 203.55 | 134.77 to 203.97 |
+| Corner | Band 0 | Band 1 | Band 2 | Band 3 | Chosen band | Margin (%) |
+|---|---|---|---|---|---|---|
+| tt | 216.36 to 468.15 | 177.35 to 319.85 | 149.61 to 240.13 | 130.07 to 193.53 | 1 | 8.79 |
+| ss_cold | 152.16 to 309.76 | 121.16 to 205.49 | 101.11 to 154.12 | 86.51 to 122.68 | 0 | 5.36 |
+| ss_hot | 149.21 to 318.10 | 118.78 to 207.31 | 98.26 to 152.09 | 84.19 to 120.83 | 0 | 8.20 |
+| ff_cold | 315.90 to 674.30 | 265.70 to 485.60 | 228.11 to 374.32 | 201.08 to 306.91 | 3 | 4.39 |
+| ff_hot | 335.19 to 669.50 | 280.65 to 489.51 | 237.26 to 372.78 | 208.65 to 306.96 | 3 | 4.29 |
 
-The search chooses band 1 with 12.03% margin, against 11.81% with the former generator. doc/well_drive.md estimated 176.90 to 317.67 MHz and 8.05% for band 1 at tt on a copy of the former extraction with the drive's schematic in place of the generator. The first drawing of the drive, whose split set well held the p-well 77 mV higher at tt, gave 184.38 to 337.08 MHz and 14.65% (doc/failures/set-well-finger-split.md). The corners have not been run on this layout. The table below is from the CI run on the first completion, with the former generator:
+The goal of at least 3% holds at every corner; the smallest margin is 4.29% at ff_hot, where the bottom of band 3 (208.65 MHz against 218) is the nearer edge. At the other four corners the top of the chosen band is the nearer edge.
 
-| Corner | Band 0 (MHz) | Band 3 (MHz) | Chosen band | Chosen band's range (MHz) | Margin (%) |
-|---|---|---|---|---|---|
-| tt | 213.3 to 454.0 | 130.9 to 195.3 | 1 | 176.3 to 316.3 | 7.58 |
-| ss_cold | 150.8 to 303.5 | 87.7 to 125.1 | 0 | 150.8 to 303.5 | 3.24 |
-| ss_hot | 145.2 to 304.3 | 84.1 to 121.2 | 0 | 145.2 to 304.3 | 3.52 |
-| ff_cold | 309.1 to 651.7 | 200.0 to 305.9 | 3 | 200.0 to 305.9 | 4.05 |
-| ff_hot | 332.6 to 654.7 | 210.8 to 310.3 | 3 | 210.8 to 310.3 | 3.29 |
+Over the 20 fixed-seed mismatch samples at ss_cold (row coverage_mismatch_ss_cold of the same run) every sample chooses band 0 and is covered: the band's bottom lies between 148.36 and 153.87 MHz and its top between 303.12 and 311.75 MHz, so the margin runs from 3.10% (sample 12) to 6.04%. VDD - VNW lies between 0.602 and 0.603 V and VPW between 0.547 and 0.592 V with the ring running at VC 0.2 V. The same row on the drawing before the p-well's capacitor was added gave 3.53% (sample 12) to 5.91%.
 
-In that run the goal of at least 3% held at every corner. ss_cold, ss_hot and ff_cold are held by the top of their band and ff_hot by the bottom of band 3 (doc/failures/ss-cold-band-coverage.md, doc/failures/ff-hot-tuning-ratio.md). With the drive, doc/well_drive.md estimates 3.46% at ss_cold and 3.78% at ff_hot on the copy of the former extraction; the drawn follower holds the p-well 14 mV lower at ss_cold, worth about 0.6% at the top of the band, so the coverage row must be run again at every corner on this layout.
+Before the re-tiling, with the unit at 5.85 um and the double at 8.27 um, the clean-clone CI run on the first completion, which kept Magic's lumps and plate terms, chose the same bands with 7.58% (tt), 3.24% (ss_cold), 3.52% (ss_hot), 4.05% (ff_cold) and 3.29% (ff_hot).
 
 ## Sign-off
 

@@ -8,46 +8,46 @@ The figures below are from `make mismatch` (run folder build/mismatch), on the e
 
 | Figure | Without mismatch | Least | Greatest | Sigma |
 |---|---|---|---|---|
-| band 0 at VC 1.4 V (MHz) | 213.27 | 206.04 | 237.45 | 7.08 |
-| band 0 at VC 0.2 V (MHz) | 454.03 | 437.84 | 504.84 | 15.1 |
-| chosen band | 1 | 0 | 1 |  |
-| f_low_mhz of the chosen band (at most 218) | 176.28 | 171.75 | 207.82 | 10.6 |
-| f_high_mhz of the chosen band (at least 294) | 316.29 | 307.77 | 441.44 | 38.6 |
-| coverage margin (%) | 7.58 | 4.67 | 11.46 | 2.34 |
-| VDD - VNW, ring running (V) | 0.480 | 0.441 | 0.500 | 0.0167 |
-| VPW, ring running (V) | 0.080 | -0.008 | 0.465 | 0.114 |
+| band 0 at VC 1.4 V (MHz) | 216.36 | 209.23 | 224.01 | 4.66 |
+| band 0 at VC 0.2 V (MHz) | 468.15 | 452.56 | 484.52 | 10.2 |
+| chosen band | 1 | 1 | 1 |  |
+| f_low_mhz of the chosen band (at most 218) | 177.35 | 171.39 | 183.73 | 3.89 |
+| f_high_mhz of the chosen band (at least 294) | 319.85 | 308.54 | 331.93 | 7.38 |
+| coverage margin (%) | 8.79 | 4.95 | 12.90 | 2.51 |
+| VDD - VNW, ring running (V) | 0.452 | 0.451 | 0.453 | 0.0004 |
+| VPW, ring running (V) | 0.123 | 0.000 | 0.250 | 0.077 |
 
-Both range rows hold in all 20 samples. The least margin is 4.67% (sample 19, which chose band 0), so the 3% goal of the drawn ring also holds under mismatch at tt. The search chose band 1 in 18 samples and band 0 in samples 6 and 19, where band 0 reaches down to 218 MHz or nearly so.
+Both range rows hold in all 20 samples, and every sample chooses band 1. The least margin is 4.95% (sample 16), so the 3% goal of the drawn ring also holds under mismatch at tt.
 
-The p-well bias spreads far more than the n-well bias, from -0.008 to 0.465 V against 0.080 V without mismatch, because VPW is set by the replica loop of tileclock_bias, whose replica and mirror carry the mismatch of single small devices. It moves the ring: sample 12, the one with VPW above 0.25 V, is the fastest in band 0 (504.8 MHz at VC 0.2 V). The n-well bias stays within 0.441 to 0.500 V. The forward bias stays well under the 0.65 V limit in every sample; bench duty's bias_max_v over the same 20 seeds is the row bias_mismatch of signoff/tileclock.toml.
+The n-well bias stays within 0.451 to 0.453 V, since it is set by the well drive's clamp, a diode of 600 um whose large area keeps its threshold mismatch small. The p-well spreads from 0.000 to 0.250 V, because at tt the level loop's gain is under one and VPW follows the threshold mismatch of the replica and the mirror. It moves the ring: the four samples with VPW above 0.2 V (1, 14, 17, 18) are the fastest in band 0. The forward bias stays far under the 0.65 V limit in every sample; bench duty's bias_max_v over the same 20 seeds is the row bias_mismatch of signoff/tileclock.toml. At ss_cold, where the bias is largest, the 20 samples are rows of the CI run: bias_mismatch_ss_cold of signoff/tileclock.toml (bench wellbias) and coverage_mismatch_ss_cold of signoff/tileclock_ring.toml (bench coverage); doc/layout.md gives their figures (Well drive on the extraction, Tuning range).
 
 ## Samples
 
 | Sample | Band 0 at 1.4 V (MHz) | Band 0 at 0.2 V (MHz) | Chosen band | f_low (MHz) | f_high (MHz) | Margin (%) | VDD - VNW (V) | VPW (V) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 219.19 | 466.63 | 1 | 181.27 | 325.56 | 10.74 | 0.476 | 0.173 |
-| 2 | 210.41 | 447.78 | 1 | 173.85 | 311.58 | 5.98 | 0.482 | 0.008 |
-| 3 | 219.98 | 468.09 | 1 | 181.87 | 326.68 | 11.12 | 0.496 | 0.176 |
-| 4 | 208.15 | 443.11 | 1 | 172.02 | 308.34 | 4.88 | 0.442 | 0.005 |
-| 5 | 212.31 | 451.61 | 1 | 175.43 | 314.57 | 7.00 | 0.483 | 0.046 |
-| 6 | 206.04 | 437.84 | 0 | 206.04 | 437.84 | 5.49 | 0.441 | 0.001 |
-| 7 | 207.84 | 442.19 | 1 | 171.75 | 307.77 | 4.68 | 0.459 | 0.015 |
-| 8 | 210.43 | 448.17 | 1 | 173.94 | 311.89 | 6.09 | 0.481 | 0.032 |
-| 9 | 219.72 | 467.83 | 1 | 181.69 | 326.37 | 11.01 | 0.481 | 0.169 |
-| 10 | 215.00 | 457.93 | 1 | 177.74 | 319.17 | 8.56 | 0.478 | 0.132 |
-| 11 | 212.35 | 451.89 | 1 | 175.54 | 314.80 | 7.08 | 0.482 | 0.054 |
-| 12 | 237.45 | 504.84 | 1 | 196.62 | 354.23 | 9.81 | 0.452 | 0.465 |
-| 13 | 220.41 | 469.73 | 1 | 182.23 | 327.68 | 11.46 | 0.475 | 0.204 |
-| 14 | 212.11 | 452.01 | 1 | 175.33 | 314.77 | 7.07 | 0.481 | 0.080 |
-| 15 | 209.54 | 445.83 | 1 | 173.18 | 310.33 | 5.55 | 0.483 | 0.001 |
-| 16 | 209.65 | 446.12 | 1 | 173.25 | 310.49 | 5.61 | 0.487 | -0.008 |
-| 17 | 214.88 | 457.57 | 1 | 177.65 | 318.77 | 8.42 | 0.494 | 0.063 |
-| 18 | 211.61 | 449.78 | 1 | 174.81 | 313.13 | 6.51 | 0.500 | 0.013 |
-| 19 | 207.82 | 441.44 | 0 | 207.82 | 441.44 | 4.67 | 0.497 | -0.003 |
-| 20 | 217.53 | 462.88 | 1 | 179.87 | 322.89 | 9.83 | 0.483 | 0.164 |
+| 1 | 223.16 | 483.02 | 1 | 183.02 | 330.63 | 12.46 | 0.452 | 0.234 |
+| 2 | 214.55 | 464.13 | 1 | 175.82 | 316.92 | 7.79 | 0.452 | 0.093 |
+| 3 | 210.72 | 455.70 | 1 | 172.61 | 310.70 | 5.68 | 0.452 | 0.003 |
+| 4 | 212.58 | 459.87 | 1 | 174.19 | 313.86 | 6.75 | 0.452 | 0.058 |
+| 5 | 217.24 | 469.99 | 1 | 178.08 | 321.18 | 9.24 | 0.452 | 0.131 |
+| 6 | 213.01 | 460.45 | 1 | 174.56 | 314.46 | 6.96 | 0.452 | 0.065 |
+| 7 | 216.47 | 468.62 | 1 | 177.42 | 320.12 | 8.89 | 0.452 | 0.138 |
+| 8 | 215.36 | 466.17 | 1 | 176.48 | 318.22 | 8.24 | 0.452 | 0.088 |
+| 9 | 213.21 | 461.07 | 1 | 174.72 | 314.84 | 7.09 | 0.452 | 0.075 |
+| 10 | 211.31 | 456.99 | 1 | 173.16 | 311.92 | 6.10 | 0.452 | 0.067 |
+| 11 | 209.34 | 452.75 | 1 | 171.44 | 308.58 | 4.96 | 0.453 | 0.000 |
+| 12 | 209.84 | 454.04 | 1 | 171.92 | 309.67 | 5.33 | 0.452 | 0.039 |
+| 13 | 214.52 | 463.94 | 1 | 175.83 | 316.94 | 7.80 | 0.452 | 0.106 |
+| 14 | 224.01 | 484.52 | 1 | 183.73 | 331.93 | 12.90 | 0.452 | 0.250 |
+| 15 | 220.18 | 476.37 | 1 | 180.50 | 325.70 | 10.78 | 0.453 | 0.167 |
+| 16 | 209.23 | 452.56 | 1 | 171.39 | 308.54 | 4.95 | 0.451 | 0.000 |
+| 17 | 222.79 | 482.22 | 1 | 182.71 | 330.04 | 12.26 | 0.452 | 0.218 |
+| 18 | 221.00 | 478.29 | 1 | 181.23 | 327.20 | 11.29 | 0.452 | 0.221 |
+| 19 | 214.62 | 464.36 | 1 | 175.87 | 317.06 | 7.84 | 0.452 | 0.107 |
+| 20 | 215.53 | 466.50 | 1 | 176.60 | 318.54 | 8.35 | 0.452 | 0.111 |
 
-Each sample took 32 to 36 CPU seconds.
+Each sample took 28 to 32 CPU seconds.
 
 ## Not run
 
-Mismatch was simulated at tt alone, and only with the trim search. The duty cycle and the largest well bias over the same 20 seeds are bench duty with samples = 20 in signoff/tileclock.toml.
+Mismatch was simulated at tt alone in this run, and only with the trim search. The duty cycle and the largest well bias over the same 20 seeds at tt are bench duty with samples = 20 in signoff/tileclock.toml, and the ss_cold samples are the two rows named above.

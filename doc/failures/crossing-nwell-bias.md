@@ -23,4 +23,4 @@ The wider clamp meets 0.65 V at the crossing but takes the margin at ss_cold to 
 
 ## Fix
 
-None adopted. The design keeps the generator as built and the miss is listed in signoff/pending. A sink reference whose current does not follow VDD (a self-biased reference in place of the pfet chain) would hold the bias of 1.62 V at 1.98 V; it is a change of the drawn core and has not been tried.
+None was adopted on the former generator. The fourth attempt is the well drive that replaced it (ip/tileclock_bias.spice): the n-well is held by a 600 um load-type diode clamp at the current of an nfet sink whose gate is RING_EN, so the clamp's steep diode curve, not a supply-following reference, sets the bias: the drive draws 156 uA at ss_cold_1v98 against 81 uA at ss_cold, and the n-well bias moves by 19 mV. In `make crossings` on the drawn and extracted ring with the drive, bench wellbias at ss_cold_1v98 gives VDD - VNW 0.622 V running and 0.624 V at the wake, bench duty 0.623 V and the trim search 0.621 V, under 0.65 V, while the coverage margin at ss_cold is 5.36% in the CI run of the same version (doc/crossings.md).

@@ -6,7 +6,7 @@ Bench biasloop opens the p-well follower at the gate of xshunt in a copy of ip/t
 
 | Copy of the drive | Phase margin at ss_cold (deg) |
 |---|---|
-| schematic (doc/well_drive.md) | 50.8 |
+| schematic, `signoff sim signoff/tileclock.toml biasloop --corner ss_cold --schematic` | 50.8 |
 | drawn junction areas of xfollower and xshunt | 47.9 |
 | the same, and the 136.5 fF of fold wiring of the first drawing (78 fF of it to pwd) | 41.3 |
 | drawn junction areas of xfollower, xshunt, xjoin and xrestore, 397 fF of pwd wiring, no fold wiring | 50.2 |

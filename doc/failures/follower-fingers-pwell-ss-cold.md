@@ -2,7 +2,7 @@
 
 ## Failure
 
-Bench wellbias at ss_cold on the drawn and extracted ring gives the p-well 0.568 V running, against 0.582 V on the schematic (doc/well_drive.md), and 0.556 to 0.587 V over the 20 mismatch samples, against 0.566 to 0.598 V. The n-well agrees to 1 mV (0.603 V).
+Bench wellbias at ss_cold on the drawn and extracted ring gives the p-well 0.568 V running, against 0.582 V on the schematic (`signoff sim signoff/tileclock.toml wellbias --corner ss_cold --schematic`), and 0.556 to 0.587 V over the 20 mismatch samples, against 0.566 to 0.598 V. The n-well agrees to 1 mV (0.603 V).
 
 ## Cause
 
@@ -10,7 +10,7 @@ The follower is meant to copy the set well onto the drive node at the set follow
 
 ## Fix
 
-None in the drawing, which holds the follower as the design intends. The schematic's follower could be written as separate fingers, so that simulations of ip/ show the same p-well. At ss_cold the 14 mV of p-well bias are worth about 0.6% of frequency at the top of the band (doc/well_drive.md, Band coverage), against a coverage margin of 3.46% there on the copy of the extraction, so the coverage row at ss_cold should be run again on this extraction.
+None in the drawing, which holds the follower as the design intends. The schematic now gives the follower as its drawn fingers (xfollower, w=0.43 m=96, and xfollower2, w=0.42 m=66, in ip/tileclock_bias.spice; doc/failures/finger-count-binning.md), and at ss_cold the p-well of the schematic and of the drawn ring agree to 0.1 mV (0.568 V, doc/layout.md, Well drive on the extraction). At ss_cold 10 mV of p-well bias is worth about 1.3 MHz (0.42%) at the top of band 0, on a copy of the extracted ring with both wells held by sources. Bench coverage at ss_cold on the drawn ring with the re-tiled bands gives 5.36% of margin (doc/layout.md, Tuning range).
 
 ## Runs
 

@@ -6,7 +6,7 @@ On the first full drawing of the well drive, bench wellbias at tt on the extract
 
 ## Cause
 
-For a symmetric set well, the drawing split xmirror (1.8 um) and xreplican (0.84 um) into two fingers each, 0.9 and 0.42 um wide, and placed them about the set follower. LVS compares the summed width, so it passed. The schematic draws both as one finger, and a narrower finger has another threshold in the kit's models. The mirror's ratio to the replica sets the set well, and at tt the level loop's gain is under one, so the p-well follows such a shift almost in full (doc/well_drive.md gives 0.001 to 0.306 V over 20 mismatch samples at tt). A copy of ip/tileclock_bias.spice with the two devices split the same way gives 0.191 V at tt in bench cellop as well.
+For a symmetric set well, the drawing split xmirror (1.8 um) and xreplican (0.84 um) into two fingers each, 0.9 and 0.42 um wide, and placed them about the set follower. LVS compares the summed width, so it passed. The schematic draws both as one finger, and a narrower finger has another threshold in the kit's models. The mirror's ratio to the replica sets the set well, and at tt the level loop's gain is under one, so the p-well follows such a shift almost in full (bench wellbias on the schematic gave 0.001 to 0.306 V over 20 mismatch samples at tt). A copy of ip/tileclock_bias.spice with the two devices split the same way gives 0.191 V at tt in bench cellop as well.
 
 ## Fix
 
