@@ -10,9 +10,9 @@ The ring is a three-stage dual-delay-path ring of self-biased pseudo-differentia
       +-----v-------------v--------------------------+
       | tileclock_ring (drawn)                       |
       |  3 x tileclock_cell, 3 x tileclock_band,     |
-      |  tileclock_bias: well drive (VNW, VPW),       |
-      |  footer,                                     |
-      |  start kick, dummy D2S loads                 |
+      |  tileclock_bias: well drive (VNW, VPW),      |
+      |  guard rings, footer, start kick,            |
+      |  dummy D2S loads                             |
       +------------------+---------------------------+
             ring_en ^    | s3p s3n
                     |  +-v-------------+   clk_int
