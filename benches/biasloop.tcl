@@ -68,6 +68,7 @@ proc flat_net {net instance} {
 proc open_block {block name gate drain {instance {}} {least 1}} {
     set lines {}
     set opened 0
+    lassign [lmap net [list $gate $drain] {string tolower [flat_net $net $instance]}] gate_net drain_net
     foreach line [split $block \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[regexp -nocase {^\.subckt$} [lindex $words 0]]} {
@@ -76,7 +77,6 @@ proc open_block {block name gate drain {instance {}} {least 1}} {
             set line ".ends ${name}_open"
         } elseif {[string match -nocase x* [lindex $words 0]] && [regexp -nocase {fet_01v8} $line] && [llength $words] >= 6} {
             lassign $words - d g s
-            lassign [lmap net [list $gate $drain] {string tolower [flat_net $net $instance]}] gate_net drain_net
             if {[string tolower $g] eq $gate_net && $drain_net in [list [string tolower $d] [string tolower $s]]} {
                 set line [join [lreplace $words 2 2 OPEN]]
                 incr opened
