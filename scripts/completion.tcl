@@ -14,22 +14,33 @@ proc completion::near {value expected} {
     return [expr {abs($value - $expected) <= $relative * abs($expected) + $absolute}]
 }
 
+# A number with a scale suffix from SCALES (suffix -> factor), as {number factor}, or empty when
+# the word is not one
+proc completion::scaled {word scales} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $word - number scale]
+        || ![string is double -strict $number] || ![dict exists $scales [string tolower $scale]]} {
+        return {}
+    }
+    return [list $number [dict get $scales [string tolower $scale]]]
+}
+
 proc completion::farads {word} {
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)$} $word - number scale]
-        || ![string is double -strict $number]} {
+    set parsed [scaled $word {"" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}]
+    if {$parsed eq ""} {
         fail "cannot read the capacitance '$word'"
     }
-    return [expr {$number * [dict get {"" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} [string tolower $scale]]}]
+    lassign $parsed number factor
+    return [expr {$number * $factor}]
 }
 
 # A parameter value, with the scale suffix that Magic writes on a large one
 # (ps=1.29482k)
 proc completion::number {word} {
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $word - number scale]
-        || ![string is double -strict $number]} {
+    set parsed [scaled $word {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}]
+    if {$parsed eq ""} {
         error "not a number"
     }
-    set factor [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $scale]]
+    lassign $parsed number factor
     return [expr {$factor == 1 ? $number : [format %.12g [expr {$number * $factor}]]}]
 }
 
