@@ -89,10 +89,14 @@ proc parameter {parameters key} {
     return [expr {[dict exists $parameters $key] ? [dict get $parameters $key] : 0}]
 }
 
+# the fingers that one line stands for
+proc finger_count {parameters} {
+    return [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+}
+
 # a size or a junction of all the fingers that one line stands for
 proc total {parameters key} {
-    set fingers [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
-    return [expr {$fingers * [parameter $parameters $key]}]
+    return [expr {[finger_count $parameters] * [parameter $parameters $key]}]
 }
 
 proc differs {a b} {
@@ -149,7 +153,7 @@ foreach device $schematic {
     foreach finger $fingers {
         lassign $finger - - others values
         set width [expr {$width + [total $values w]}]
-        incr count [expr {[dict exists $values m] ? [dict get $values m] : 1}]
+        incr count [finger_count $values]
         foreach {net a p} [list [lindex $others 0] ad pd [lindex $others 2] as ps] {
             set area(l,$net) [expr {$area(l,$net) + [total $values $a]}]
             set perimeter(l,$net) [expr {$perimeter(l,$net) + [total $values $p]}]
