@@ -51,7 +51,7 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - The CPU estimate of CI was low.
      - serious
      - Budgets are per bench in CPU minutes, with a whole-CI ceiling of 150 CPU minutes.
-     - The CI log, which gives the CPU time of each bench after each signoff run (scripts/bench_times.tcl). In the clean-clone CI run of this version the benches of the models configuration took 124.3 CPU minutes, 34.4 of them in the duty bench with its 20 samples and 36.1 in bench macro, and those of the drawn ring 15.6; the whole run took 152 CPU minutes, 23 minutes 19 seconds on 8 cores. The ceiling of 150 CPU minutes held for the benches (139.9 CPU minutes in all) and not for the whole run (152, with the flow, the extraction and the tests).
+     - The CI log, which gives the CPU time of each bench after each signoff run (scripts/bench_times.tcl). In the clean-clone CI run of this version the benches of the models configuration took 118.5 CPU minutes, 34.5 of them in the duty bench with its 20 samples and 33.5 in bench macro, and those of the drawn ring 16.1; the whole run took 146 CPU minutes, 22 minutes 4 seconds on 8 cores. An earlier run of the same figures took 152 CPU minutes in all, so the whole run sits at the ceiling of 150 CPU minutes, and the benches (134.6 CPU minutes) under it.
    * - R9
      - The flow timed the wrong Liberty corners.
      - minor

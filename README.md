@@ -75,7 +75,7 @@ All figures are from the clean-clone CI run of this version (`bash .ci/run`, whi
 | supply_shift (stretch): frequency over 1.62 to 1.98 V | at most 10% | extracted ring | 47.1% | 55.1% (ss_cold) | | missed, stretch |
 | phase_noise_stretch (stretch) | at most -105 dBc/Hz | schematic cell | -102.76 dBc/Hz | | | missed, stretch |
 
-The sequencer's leakage stands beside the sleep row: 566.7 nW from the ff_100C_1v95 Liberty, and 0.078 uA in transistor simulation of the routed netlist at ff_hot in bench sleep, on its own supply and outside the 0.971 uA of the analog blocks. A phase margin of 180 deg means that the loop gain stays under 0 dB at every frequency: the level loop at every corner, and the follower at ss_hot and ff_hot, where the p-well rests on VSS. The ring core has zero DRC errors and an LVS match in `signoff run signoff/tileclock_ring.toml`. Both configurations end SIGNOFF PASS, and every planted fault is caught: the D2S enable tied high (sleep), the double band capacitor drawn with a unit's area (range_low at ff_cold and ff_hot), the sequencer counting 15 edges (seq_bench), and a missing band switch contact in the layout (lvs). The whole CI run took 23 minutes 19 seconds on 8 cores (152 CPU minutes). The table that `make check` prints after each configuration gives 124.3 CPU minutes of benches for signoff/tileclock.toml (macro 36.1, duty 34.4, model 12.2, en_fall 11.5, startup 7.1, inject 6.4) and 15.6 for signoff/tileclock_ring.toml (bench coverage at the five corners and over the 20 samples at ss_cold); for a plain deck it sums the analysis times that ngspice reports.
+The sequencer's leakage stands beside the sleep row: 566.7 nW from the ff_100C_1v95 Liberty, and 0.078 uA in transistor simulation of the routed netlist at ff_hot in bench sleep, on its own supply and outside the 0.971 uA of the analog blocks. A phase margin of 180 deg means that the loop gain stays under 0 dB at every frequency: the level loop at every corner, and the follower at ss_hot and ff_hot, where the p-well rests on VSS. The ring core has zero DRC errors and an LVS match in `signoff run signoff/tileclock_ring.toml`. Both configurations end SIGNOFF PASS, and every planted fault is caught: the D2S enable tied high (sleep), the double band capacitor drawn with a unit's area (range_low at ff_cold and ff_hot), the sequencer counting 15 edges (seq_bench), and a missing band switch contact in the layout (lvs). The whole CI run took 22 minutes 4 seconds on 8 cores (146 CPU minutes). The table that `make check` prints after each configuration gives 118.5 CPU minutes of benches for signoff/tileclock.toml (duty 34.5, macro 33.5, model 11.5, en_fall 10.9, startup 6.8, inject 6.2) and 16.1 for signoff/tileclock_ring.toml (bench coverage at the five corners and over the 20 samples at ss_cold); for a plain deck it sums the analysis times that ngspice reports.
 
 The open items, with their reasons, are in signoff/pending: the two missed stretch rows, and the rows of signoff/tileclock_out.limits.toml and signoff/tileclock_macro.limits.toml, whose blocks (the drawn D2S and buffer, the assembled macro) are not built yet. The datasheet (doc/datasheet.md) has the curves, the well drive at each corner, the sequencer and the model, doc/design_review.rst what each review finding is covered by, doc/crossings.md and doc/mismatch.md the runs outside CI, and doc/failures/ a note on each design failure with its cause and fix.
 
