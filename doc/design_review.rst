@@ -192,3 +192,8 @@ The plan of tileclock was reviewed before design work by readers who had only th
      - minor
      - The well drive replaced the mirror and its comment; the comments of ip/tileclock_bias.spice give the drive's figures, and doc/failures/ss-cold-noise-start.md gives the cell's cross-coupled ratio of 0.70. The model's supply figure follows with D7.
      - Reading of the comments and notes named here against the CI run of this version; the model's supply figure is not covered in this version.
+   * - D12
+     - The datasheet claimed a band chosen once per part, no power-up runt in any latch state, and set-well settling on the drawn ring.
+     - minor
+     - Each now says what holds.
+     - No bench; the documents alone changed.

@@ -42,7 +42,7 @@ All figures are from the clean-clone CI run of this version (`bash .ci/run`, whi
 | coverage_mismatch_ss_cold (tileclock_ring, own row): 20 samples at ss_cold | at least 0% | extracted ring | | 3.10% (sample 12) | every sample covered | met |
 | settle: EN rise to the period within 2% | at most 40 ns | extracted ring | 28.03 ns | 28.45 ns (ss_hot) | 29% | met |
 | ready: EN rise to READY | at most 150 ns | extracted ring | 70.54 ns | 85.44 ns (ss_cold) | 43% | met |
-| runt: CLK runt pulses, power-up and wakes | 0 | extracted ring | 0 | 0 | | met |
+| runt: CLK runt pulses, wakes, and power-up with both latches at 1 | 0 | extracted ring | 0 | 0 | | met |
 | en_fall: partial pulses, EN fall in 10 ps steps (own row) | 0 | routed gates | 0 | 0 | | met |
 | sleep: analog supply current with EN low | at most 2 uA | extracted ring | 0.550 uA | 0.971 uA (ff_hot) | 51% | met |
 | duty: CLK duty cycle into 0.5 pF | 42 to 58% | extracted ring | 50.78% | 52.65% (ff_hot) | 5.4 points | met |
@@ -97,7 +97,7 @@ The ring core, 125.3 by 97.0 um, is drawn by layout/tileclock_ring.tcl (Magic wi
 | CLK | output | 0.5 pF | the gated clock |
 | READY | output | 50 fF | high while CLK runs |
 
-EN must be low while VDD ramps, and should rise no sooner than 45 us after VDD is good, once the well drive's p-well level is set (doc/datasheet.md, Power-up and well drive).
+EN must be low while VDD ramps. A wake before the well drive's p-well level is set runs at the frequency of the partly set p-well (doc/datasheet.md, Power-up and well drive).
 
 ## Use
 

@@ -16,11 +16,11 @@ All figures on this page are from the clean-clone CI run of this version (`bash 
 | CLK | output | 0.5 pF | the gated clock |
 | READY | output | 50 fF | high while CLK runs, cleared at once when EN falls, before the last pulse |
 
-EN must be low while VDD ramps, and should rise no sooner than 45 us after VDD is good, once the well drive's p-well level is set (see Power-up and well drive).
+EN must be low while VDD ramps. A wake before the well drive's p-well level is set runs at the frequency of the partly set p-well (see Power-up and well drive).
 
 ## Operation
 
-The band is chosen once per part, as the code whose tuning range holds 218 to 294 MHz with the most margin at its nearer edge. The PLL or the bench then sets VC for 256 MHz. The capacitance of the varactors rises with VC, so a phase detector that drives VC must raise it to slow the ring.
+The band is chosen at the operating corner, as the code whose tuning range holds 218 to 294 MHz with the most margin at its nearer edge. With the band chosen there the window is covered at the five corners and at the crossings of the supply and temperature ranges. A band chosen at one temperature does not always cover the whole window at another: at the fast process and 1.98 V, band 3 does not reach 294 MHz near 0 to 27 C, and near 27 C no band covers all of it, although 256 MHz stays inside band 3. The PLL or the bench then sets VC for 256 MHz. The capacitance of the varactors rises with VC, so a phase detector that drives VC must raise it to slow the ring.
 
 When EN rises, ring_en rises with it, the footer of the ring turns on and a MIM capacitor driven by ring_en kicks one output of stage 1, so every wake starts from the same imbalance. The sequencer counts 2 + 16 clk_int edges, opens the kit clock gate, and raises READY one edge later, together with the first CLK pulse. CLK pulses are always whole.
 
@@ -36,11 +36,11 @@ When EN rises, ring_en rises with it, the footer of the ring turns on and a MIM 
 
 With EN low the footer, the D2S tail and the clock gate are off, the D2S output is parked low, and the analog blocks draw at most 0.971 uA (ff_hot), most of it the well drive's p-well set loop; both wells sit on their rails. In sleep the stage nodes float up to about VDD, since the diode loads carry no current, so a wake moves them down to the running common mode and pulls VC down through the varactors by 0.6 to 0.9 V; VC recovers through its 10 kOhm source with a time constant of about 14 ns at ss_cold (doc/failures/wake-vc-charge.md). The settling figures below include that recovery.
 
-The kit latches of the sequencer power up in any state, and the gate-enable latch and its copy have no reset. With EN low and both latches at 1 after power-up, the ring runs for one cycle, passes at most one whole CLK pulse and stops by itself; bench macro powers the macro up from a discharged chip in that state at every corner, counts no runt, and then wakes it from EN. Every output of the macro is known (no X or Z in the RTL) once EN has been low for 40 ns after power-up, whatever the power-up state of the three latches (bench seq, reset test, on the tt table). On the ss_cold table in band 3 at VC 1.4 V and 1.62 V, the slowest ring, the same test had every output known 6.1 ns after EN low (a run of benches/seq_reset.sv outside CI). A READY that was never raised stays low through that pulse.
+The kit latches of the sequencer power up in any state, and the gate-enable latch and its copy have no reset. With EN low and both latches at 1 after power-up, the ring runs for one cycle, passes at most one whole CLK pulse and stops by itself; bench macro powers the macro up from a discharged chip in that state at every corner, counts no runt, and then wakes it from EN. With the gate-enable latch (gate_hold) at 1 and the clock gate's latch and the copy (gate_mirror) at 0, the one pulse is shorter than a steady high phase (a runt). Every output of the macro is known (no X or Z in the RTL) once EN has been low for 40 ns after power-up, whatever the power-up state of the three latches (bench seq, reset test, on the tt table). On the ss_cold table in band 3 at VC 1.4 V and 1.62 V, the slowest ring, the same test had every output known 6.1 ns after EN low (a run of benches/seq_reset.sv outside CI). A READY that was never raised stays low through that pulse.
 
 ## Power-up and well drive
 
-The well drive (tileclock_bias, inside the ring core) holds the loads' n-well VNW below VDD and the main pairs' p-well VPW above VSS while the ring runs, from a low impedance, and puts both wells on their rails in sleep. The figures of this part are on the drawn and extracted ring, from the benches of signoff/tileclock.toml in the CI run; the ring runs in band 0 at VC 0.8 V in benches wellbias and inject.
+The well drive (tileclock_bias, inside the ring core) holds the loads' n-well VNW below VDD and the main pairs' p-well VPW above VSS while the ring runs, from a low impedance, and puts both wells on their rails in sleep. The figures of this part are on the drawn and extracted ring, from the benches of signoff/tileclock.toml in the CI run, except the set well's settling after VDD good, which is the drive's alone from its schematic; the ring runs in band 0 at VC 0.8 V in benches wellbias and inject.
 
 The n-well is held by a wide diode-connected pfet of the loads' type with its body on the well (xclampn, 600 um at L 0.15 um), carrying the current of an nfet sink whose gate is RING_EN (xsinkn). Its bias is the diode's voltage at that current density, so it follows the loads' threshold over the corners, and its standing current answers an injected pulse at once, with no loop to settle.
 
@@ -48,7 +48,7 @@ The p-well level comes from a replica loop that runs at tens to hundreds of nano
 
 In sleep the forward bias is removed: xrestn ties VNW to VDD and xrestp ties VPW to VSS, and the sink, the follower and its feed are off. Holding the bias instead would need the drive's standing current, 62 to 178 uA over the corners, against the 2 uA sleep row, and a weaker hold would leave forward-biased junctions unguarded in sleep. Only the p-well set loop stays on, so the level is already set at wake. The drive node keeps the set well's value through sleep (xpreset) while the ring's p-well sits on VSS; when RING_EN rises, xjoin joins the two, which moves the drive node by about a tenth, and the follower and xrestore restore it. The n-well sink pulls the n-well down from VDD until the clamp takes its current. Both wells are within 10 mV of their running values 31.2 ns after ring_en at ss_cold (25.7 to 39.0 ns over the 20 mismatch samples there) and 5.2 to 11.8 ns after it at the other corners, inside the 40 ns of the settle row, which bench macro judges from EN on the whole ring (at most 28.45 ns).
 
-After power-up the set loop charges the level node at its own nanoamperes. The set well settles within 10 mV 42.2 us after VDD good at tt, 35.3 us at ss_cold, 15.3 us at ff_cold and under 2 us at the hot corners (bench startup), so EN should rise no sooner than 45 us after VDD good. The wells themselves stay on their rails until the first wake. An earlier wake runs, with no runt, at the frequency of the partly set p-well: bench macro wakes the macro 43 to 49 ns after the start of its supply ramp, and with VC set for 256 MHz the ring ran at 249.19 MHz at tt, 217.72 MHz at ss_cold and 238.36 MHz at ff_cold.
+After power-up the set loop charges the level node at its own nanoamperes. In bench startup, which runs the drive alone from its schematic (ip/tileclock_bias.spice) with its wells unloaded, the set well settles within 10 mV 42.2 us after VDD good at tt, 35.3 us at ss_cold, 15.3 us at ff_cold and under 2 us at the hot corners. On the drawn ring the set well settles later, and at tt it is still more than 10 mV from its settled value 45 us after VDD good. The wells themselves stay on their rails until the first wake. A wake before the set well has settled runs, with no runt, at the frequency of the partly set p-well: bench macro wakes the macro 43 to 49 ns after the start of its supply ramp, and with VC set for 256 MHz the ring ran at 249.19 MHz at tt, 217.72 MHz at ss_cold and 238.36 MHz at ff_cold.
 
 | Figure | Bench | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ After power-up the set loop charges the level node at its own nanoamperes. The s
 | ring core current with the ring held (uA) | wellbias | | 0.49 | 0.27 | 0.18 | 0.86 | 0.77 |
 | phase margin of the p-well follower (deg) | biasloop | at least 45 | 68.5 | 50.8 | 180 | 59.5 | 180 |
 | phase margin of the p-well level loop (deg) | biasloop | at least 45 | 180 | 180 | 180 | 180 | 180 |
-| set well within 10 mV after VDD good (us) | startup | | 42.2 | 35.3 | 1.5 | 15.3 | 0.9 |
+| set well within 10 mV after VDD good, drive alone from its schematic (us) | startup | | 42.2 | 35.3 | 1.5 | 15.3 | 0.9 |
 
 Bench inject forces 20 uA out of the n-well and into the p-well in turn with the ring running, then a 1 pC pulse (100 uA for 10 ns) and a 10 pC pulse (1 mA for 10 ns) into each, and 20 uA into each well in sleep. The 0.65 V bound sits on the 1 pC pulse; the 10 pC pulse is judged on recovery, with its peak printed, since holding it under 0.65 V at ss_cold would take about 300 pF on the well or an active stage of some milliwatts. A margin of 180 deg means that the loop gain stays under 0 dB at every frequency: the level loop everywhere, since the p-well is set by the balance of the source chain against the mirror, and the follower at the hot corners, where the p-well rests on VSS through the shunt in its linear region. Bench biasloop opens each loop in the ring's own extracted netlist and takes the loop gain from a voltage and a current injection there; the follower's unity gain is at 62.5 MHz at ss_cold.
 
@@ -91,7 +91,7 @@ Each figure is from its bench at the five corners (tt at 1.8 V and 27 C; ss_cold
 | VC found by bench macro for 256 MHz (V) | macro | | 0.665 | 0.416 | 0.645 | 0.666 | 0.923 |
 | EN rise to period within 2%, worst of three wakes (ns) | macro | at most 40 | 28.03 | 22.74 | 28.45 | 23.93 | 26.99 |
 | EN rise to READY (ns) | macro | at most 150 | 70.54 | 85.44 | 72.09 | 72.34 | 67.44 |
-| runt pulses on CLK, power-up and wakes | macro | 0 | 0 | 0 | 0 | 0 | 0 |
+| runt pulses on CLK, wakes, and power-up with both latches at 1 | macro | 0 | 0 | 0 | 0 | 0 | 0 |
 | partial pulses on clk_gated, EN fall in 10 ps steps | en_fall | 0 | 0 | 0 | 0 | 0 | 0 |
 | analog supply current with EN low, 300 to 400 ns (uA) | sleep | at most 2 | 0.550 | 0.390 | 0.336 | 0.837 | 0.971 |
 | the same, settled at 20 us (uA), `make sleep_settled` | sleep_settled | | 0.488 | 0.272 | 0.187 | 0.857 | 0.847 |
@@ -214,4 +214,4 @@ The ring core is drawn (doc/layout.md): 125.3 by 97.0 um, with interdigitated ma
 
 ## Limits of this version
 
-The D2S, the CLK buffer and the sequencer's placement next to the ring are not drawn, so the macro has no layout of its own yet. The frequency moves by about 50% over the supply range (a stretch row), and the phase-noise estimate misses its stretch row by 2.2 dB. A band chosen once does not hold 256 MHz across the supply, the model's supply dependence is one slope from the chosen band, an unknown EN is not flagged by the model, the 256 MHz point of the model is not compared with the transistors', and the sequencer is timed at 320 MHz while the ring can run faster within the port ranges (review items D5 to D9). The parasitic pnp and npn of the forward-biased wells are not in the benches; the injection figures are the MOS models' junctions alone. signoff/pending lists every open item.
+The D2S, the CLK buffer and the sequencer's placement next to the ring are not drawn, so the macro has no layout of its own yet. The frequency moves by about 50% over the supply range (a stretch row), and the phase-noise estimate misses its stretch row by 2.2 dB. A band chosen once holds neither 256 MHz across the supply nor, at the fast process and 1.98 V, the whole 218 to 294 MHz window across the temperature range; the model's supply dependence is one slope from the chosen band, an unknown EN is not flagged by the model, the 256 MHz point of the model is not compared with the transistors', and the sequencer is timed at 320 MHz while the ring can run faster within the port ranges (review items D5 to D9). The parasitic pnp and npn of the forward-biased wells are not in the benches; the injection figures are the MOS models' junctions alone. signoff/pending lists every open item.
